@@ -1,0 +1,124 @@
+==============================
+Riesine Design Review Findings
+==============================
+
+1. Scope
+========
+
+The plan of the macro was reviewed against the specification before design
+work began, and a second reading of the plan added two cases (R12 and R13).
+Each finding below is kept with its failing case, its severity, the fix built
+into the schematic and the test or run that covers it. Results are schematic
+and name the bench that produced them.
+
+2. Findings
+===========
+
+The table lists every finding with its covering run and its result so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 15 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run
+     - Result so far
+   * - R1
+     - OTA inputs at 1.0 V at ss, -40 C, 1.62 V: a PMOS pair runs out of
+       headroom, an NMOS pair starves the triode degeneration.
+     - fatal
+     - nfet_01v8_lvt followers shift both OTA inputs down into a PMOS pair.
+     - ``filter`` (gm at 0.8 V and 1.0 V common mode), ``top`` at slow
+     - gm 928 and 933 nS at 0.8 and 1.0 V (tt), 1094 and 1099 nS at slow, 792 and 801 nS at fast.
+   * - R2
+     - Both OTA inputs carry the signal, so a fixed-gate triode PMOS moves gm
+       by 15 to 30 % over the common mode and limits SFDR through HD2.
+     - fatal
+     - The triode gate follows the pair's common source through a replica.
+     - ``filter`` (gm_cm_pct at every corner)
+     - gm_cm_pct 0.57 (tt), 0.51 (slow), 1.05 (fast).
+   * - R3
+     - The reset taken from ``pd`` ends before the switched rail has risen, so
+       the ring starts with no token or with several.
+     - fatal
+     - Three always-on flip-flops hold reset and the cosine clamp for three
+       clocks after release. The ring repairs itself within one period.
+     - ``top`` from a dead rail at every corner, logic testbench
+     - Logic testbench passes every recovery case on RTL and mapped netlist. The synchroniser alone releases reset on the third clock (ngspice, tt). The top bench at every corner is printed by CI.
+   * - R4
+     - A power-down switch at ``refl`` is below threshold at the slow corner
+       and moves tap 0 by percent of span.
+     - fatal
+     - ``refl`` is wired straight. A 480 um pfet_01v8 at ``refh`` with its
+       n-well on ``refh`` opens the string.
+     - ``taps`` at tt and slow, ``top`` at slow
+     - taps -0.057 % (tt) and -0.055 % (slow), 3 sigma of 30 samples.
+   * - R5
+     - At 200 Hz and 125 C each 9 pA of net leakage on C1 is 1 mV of offset.
+     - serious
+     - Banks are switched at the ground-side plate, with balanced n+ and p+
+       drains on C1.
+     - ``offset`` at 125 C, worst of four cutoffs
+     - Part of output_offset, which is missed through the 889 nS settings (R7). Nominal fsel 0 offset 1.5 mV at 27 C.
+   * - R6
+     - A ``div`` change inside the setup window splits the step enable and
+       leaves two tokens or none.
+     - serious
+     - ``div`` is synchronised by two flip-flops and read only at terminal
+       count.
+     - logic testbench (random ``div`` changes, forced ring states)
+     - Logic testbench passes 60 random div changes and five forced ring states.
+   * - R7
+     - Nanoampere branches of the 8.9 nS setting give 10 to 21 mV of mirror
+       offset at V_L of 0.1 to 0.2 V.
+     - fatal
+     - V_L near 100 mV, mirror and divider devices near 400 um^2, at most two
+       division stages at nanoampere level.
+     - ``offset`` (30 samples at -40, 27 and 125 C)
+     - Missed at fsel 2 and 3: output_offset -29.2 mV 3 sigma at -40 C. Sigma at fsel 0 and 1 is 2.7 to 2.9 mV.
+   * - R8
+     - The buffer's output PMOS leaks into the load in power-down at ff and
+       125 C.
+     - fatal
+     - A pfet_01v8_hvt switch sits over the output stage.
+     - ``top`` (ipd_ua at the fast corner)
+     - Buffer alone 6.1 nA 30 us after pd rises at fast (buffer run folder). The top bench at fast is printed by CI.
+   * - R9
+     - A 5 um hvt header cannot carry the clock-edge charge of the logic.
+     - serious
+     - Five cap_mim_m3_1 plates of 1.82 pF decouple the switched rail.
+     - ``top`` at every corner
+     - Printed by the top bench at every corner in CI.
+   * - R10
+     - A 100 to 200 kOhm string gives 0.07 to 0.13 % worst tap error.
+     - serious
+     - Units 5.73 um wide, string of about 271 kOhm at tt.
+     - ``taps`` (30 samples)
+     - taps -0.057 % of span (tt, 30 samples).
+   * - R11
+     - The tap source resistance on the ``dac`` capacitance gives a
+       code-dependent delay and HD3.
+     - serious
+     - ``dac`` carries at most 0.25 pF.
+     - not built yet (model SFDR)
+     - Not built yet (model).
+   * - R12
+     - With fsel = 3 the floating plate of an off 9 pF bank follows the
+       signal below ground, and the rectified leakage of its switch appears
+       as a second harmonic of about -40 dBc for 1 nA.
+     - serious
+     - Each bank switch leaks at most 0.1 nA at ff and 125 C.
+     - ``filter`` (bank_leak_na at every corner)
+     - bank_leak_na 0.0986 nA at fast, 0.001 nA at tt and slow.
+   * - R13
+     - Reading the power-down current only after a start in power-down misses
+       mirror gates that float and stay charged after entry from operation.
+     - serious
+     - Every mirror gate is driven to its off rail in power-down. The top
+       bench enters power-down again after the sine has settled and reads
+       the current 30 us later.
+     - ``top`` (ipd_ua, worst of first entry and re-entry)
+     - Every block drives its mirror gates to a rail in power-down. The top bench reads both entries, worst of the two.

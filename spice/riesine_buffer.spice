@@ -1,0 +1,57 @@
+* ==============================================================================
+* riesine_buffer.spice  Two-stage Miller follower for the electrode load
+* ==============================================================================
+
+.subckt riesine_buffer vdd vss pd inp inn out ib
+
+* ------------------------------------------------------------------------------
+* Power-down inverter
+* ------------------------------------------------------------------------------
+xpdp    pdb    pd     vdd   vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ hvt, low leakage while pdb is low
+xpdn    pdb    pd     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ drives only switch gates
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+xref    ib     ib     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16  as=1.16  pd=8.58   ps=8.58   $ lvt keeps ib high for the bias sink
+xcopy   nbias  ib     vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=4    ad=1.16  as=1.16  pd=8.58   ps=8.58   $ 2 uA copy, matches xref
+xdiode  nbias  nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=1    ad=1.16  as=1.16  pd=8.58   ps=8.58   $ unit of the NMOS sinks
+xtail   tail   nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=8    l=1    ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 4 uA, Vdsat under 0.1 V for 0.8 V inputs
+
+* ------------------------------------------------------------------------------
+* Input stage
+* ------------------------------------------------------------------------------
+xinp    first  inp    tail  vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=1.5  ad=5.8   as=5.8   pd=40.58  ps=40.58  $ 30 um2 for 1.4 mV pair sigma
+xinn    mirror inn    tail  vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=1.5  ad=5.8   as=5.8   pd=40.58  ps=40.58  $ matches xinp
+xloadd  mirror mirror vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=48   l=4    ad=13.92 as=13.92 pd=96.58  ps=96.58  $ 192 um2 for matching, density near xout
+xloado  first  mirror vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=48   l=4    ad=13.92 as=13.92 pd=96.58  ps=96.58  $ matches xloadd
+
+* ------------------------------------------------------------------------------
+* Output stage
+* ------------------------------------------------------------------------------
+* The hvt switch blocks the leakage of the lvt output device in power-down
+* (about 2 uA alone at ff, 1.98 V, 125 C).
+xswitch rail   pd     vdd   vdd  sky130_fd_pr__pfet_01v8_hvt w=20   l=0.15 ad=5.8   as=5.8   pd=40.58  ps=40.58  $ under 20 mV drop at 60 uA, slow corner
+xout    out    first  rail  vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.7  ad=46.4  as=46.4  pd=320.58 ps=320.58 $ gm 0.6 to 0.9 mS, Vsg tracks the mirror
+xsink   out    nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=88   l=1    ad=25.52 as=25.52 pd=176.58 ps=176.58 $ 22 units, 48 uA class A
+
+* ------------------------------------------------------------------------------
+* Miller compensation
+* ------------------------------------------------------------------------------
+* Rz is far above 1/gm of the output stage, which moves its zero into the left
+* half plane near the load pole. With Rz near 1/gm the fast corner falls to
+* about 31 degrees of phase margin.
+xzero   first  comp   vss        sky130_fd_pr__res_high_po   w=1    l=100  $ about 32 kOhm
+xcc1    comp   out               sky130_fd_pr__cap_mim_m3_1  w=24   l=26   $ three plates, 3.8 pF for 1.1 MHz at fast
+xcc2    comp   out               sky130_fd_pr__cap_mim_m3_1  w=24   l=26
+xcc3    comp   out               sky130_fd_pr__cap_mim_m3_1  w=24   l=26
+
+* ------------------------------------------------------------------------------
+* Power-down clamps
+* ------------------------------------------------------------------------------
+xoffib  ib     pdb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ holds gates only
+xoffmr  mirror pdb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ holds gates only
+xofffs  first  pdb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ holds gates only
+xoffnb  nbias  pd     vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ holds gates only
+
+.ends riesine_buffer

@@ -1,0 +1,97 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# run_logic_tests.py  Runs the RTL, gate-level and converter tests
+# ==============================================================================
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+BUILD = os.path.join(ROOT, "build", "logic")
+SIM = os.path.join(BUILD, "sim")
+KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd")
+BENCH = os.path.join(ROOT, "tests", "logic", "riesine_logic_tb.sv")
+RTL = os.path.join(ROOT, "rtl", "riesine_logic.sv")
+NETLIST = os.path.join(BUILD, "riesine_logic.v")
+TOOLS = ("make", "yosys", "iverilog", "vvp")
+
+
+class Tally:
+    def __init__(self):
+        self.passed = 0
+        self.failed = 0
+
+    def fail(self, text):
+        self.failed += 1
+        print(f"FAIL {text}")
+
+    def read(self, label, output):
+        """Count PASS and FAIL lines. A run without its closing count failed."""
+        for line in output.splitlines():
+            if line.startswith("PASS "):
+                self.passed += 1
+                print(f"{label}: {line}")
+            elif line.startswith("FAIL "):
+                self.failed += 1
+                print(f"{label}: {line}")
+            elif line.startswith("  "):
+                print(f"{label}: {line.strip()}")
+        if not re.search(r"^failures = \d+$", output, re.M):
+            self.fail(f"{label}: run ended without a result")
+
+
+def run(command, log):
+    with open(log, "w", encoding="utf-8") as handle:
+        result = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True)
+        handle.write(result.stdout)
+    return result
+
+
+def simulate(tally, label, sources, defines):
+    image = os.path.join(SIM, f"{label}.vvp")
+    compiled = run(["iverilog", "-g2012", *defines, "-o", image, *sources],
+                   os.path.join(SIM, f"{label}_compile.log"))
+    if compiled.returncode != 0:
+        tally.fail(f"{label}: compile failed, see build/logic/sim/{label}_compile.log")
+        return
+    result = run(["vvp", "-n", image], os.path.join(SIM, f"{label}.log"))
+    tally.read(label, result.stdout)
+    if result.returncode != 0:
+        tally.fail(f"{label}: vvp exited with {result.returncode}")
+
+
+def main():
+    tally = Tally()
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+
+    if missing:
+        tally.fail(f"missing tools: {' '.join(missing)}")
+    else:
+        os.makedirs(SIM, exist_ok=True)
+        built = run(["make", "--no-print-directory", "logic"], os.path.join(SIM, "make_logic.log"))
+        if built.returncode != 0:
+            tally.fail("make logic failed, see build/logic/sim/make_logic.log")
+
+        simulate(tally, "rtl", [BENCH, RTL], [])
+        if built.returncode == 0:
+            kit = os.path.join(KIT, "verilog")
+            simulate(tally, "gate",
+                     [BENCH, os.path.join(kit, "primitives.v"),
+                      os.path.join(kit, "sky130_fd_sc_hd.v"), NETLIST],
+                     ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"])
+
+        converter = subprocess.run([sys.executable, os.path.join(ROOT, "tests", "logic", "test_converter.py")],
+                                   cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        tally.read("converter", converter.stdout)
+
+    print(f"failures = {tally.failed}")
+    print(f"{tally.passed} passed, {tally.failed} failed")
+    return 0 if tally.failed == 0 else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,193 @@
+# ==============================================================================
+# test_measure.py  Known-answer tests of the top bench measurements
+# ==============================================================================
+
+import math
+
+import numpy as np
+import pytest
+
+from riesine_tools import measure, top_post
+
+VDD = 1.8
+FREQ = 39062.5
+PERIOD = 1 / FREQ
+
+
+def staircase_free_sine(lag_deg, amplitude=0.1, start=0.0, stop=8 * PERIOD, step=10e-9):
+    """Sine of known lag behind a square cosine that is high while it rises."""
+    time = np.arange(start, stop, step)
+    phase = 2 * math.pi * FREQ * time
+    lag = math.radians(lag_deg)
+    sine = 0.9 + amplitude * np.sin(phase - lag)
+    cosine = np.where(np.cos(phase) > 0, VDD, 0.0)
+    return time, sine, cosine
+
+
+# ------------------------------------------------------------------------------
+# Crossings and frequency
+# ------------------------------------------------------------------------------
+
+def test_crossings_direction_and_interpolation():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([0.0, 1.0, 0.0, 1.0, 0.0])
+    assert measure.crossings(time, signal, 0.25, 1) == pytest.approx([0.25, 2.25])
+    assert measure.crossings(time, signal, 0.25, -1) == pytest.approx([1.75, 3.75])
+
+
+def test_frequency_of_known_sine():
+    time, sine, _ = staircase_free_sine(20)
+    edges, _ = measure.last_periods(time, sine, 0, time[-1], 3)
+    assert measure.frequency(edges) == pytest.approx(FREQ, rel=1e-4)
+
+
+def test_frequency_needs_two_crossings():
+    with pytest.raises(measure.MeasureError):
+        measure.frequency([1e-6])
+
+
+# ------------------------------------------------------------------------------
+# Amplitude
+# ------------------------------------------------------------------------------
+
+def test_peak_to_peak_is_twice_the_amplitude():
+    time, sine, _ = staircase_free_sine(20, amplitude=0.1)
+    edges, _ = measure.last_periods(time, sine, 0, time[-1], 3)
+    assert measure.peak_to_peak(time, sine, edges) == pytest.approx(0.2, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Lag
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("lag", [8.0, 21.0, 35.0])
+def test_lag_of_known_sine(lag):
+    time, sine, cosine = staircase_free_sine(lag)
+    edges, _ = measure.last_periods(time, sine, 0, time[-1], 3)
+    assert measure.lag_degrees(time, sine, cosine, VDD, edges) == pytest.approx(lag, abs=0.2)
+
+
+def test_lead_is_not_read_as_small_lag():
+    time, sine, cosine = staircase_free_sine(-10)
+    edges, _ = measure.last_periods(time, sine, 0, time[-1], 3)
+    assert measure.lag_degrees(time, sine, cosine, VDD, edges) == pytest.approx(350, abs=0.2)
+
+
+def test_inverted_cosine_moves_lag_by_half_a_period():
+    time, sine, cosine = staircase_free_sine(20)
+    edges, _ = measure.last_periods(time, sine, 0, time[-1], 3)
+    swapped = VDD - cosine
+    assert measure.lag_degrees(time, sine, swapped, VDD, edges) == pytest.approx(200, abs=0.2)
+
+
+def test_lag_needs_a_cosine_edge():
+    time, sine, _ = staircase_free_sine(20)
+    edges, _ = measure.last_periods(time, sine, 0, time[-1], 3)
+    with pytest.raises(measure.MeasureError):
+        measure.lag_degrees(time, sine, np.zeros_like(time), VDD, edges)
+
+
+# ------------------------------------------------------------------------------
+# Wake-up
+# ------------------------------------------------------------------------------
+
+def growing_sine(release, rise):
+    """Sine that starts at release and reaches full amplitude with time constant rise."""
+    time = np.arange(0, release + 8 * PERIOD, 10e-9)
+    after = np.clip(time - release, 0, None)
+    envelope = np.where(time > release, 1 - np.exp(-after / rise), 0)
+    sine = 0.9 + 0.1 * envelope * np.sin(2 * math.pi * FREQ * after)
+    return time, sine
+
+
+def test_wake_up_of_known_envelope():
+    release = 20e-6
+    rise = 5e-6
+    time, sine = growing_sine(release, rise)
+    # 2 % of amplitude is reached 3.9 time constants after release (19.6 us),
+    # so the first period judged whole ends at the second crossing after it
+    wake = measure.wake_up(time, sine, release, time[-1], 0.2, 0.9)
+    assert wake == pytest.approx(2 * PERIOD, rel=0.02)
+
+
+def test_wake_up_slower_envelope_takes_longer():
+    release = 20e-6
+    fast = measure.wake_up(*growing_sine(release, 2e-6), release, release + 8 * PERIOD, 0.2, 0.9)
+    slow = measure.wake_up(*growing_sine(release, 12e-6), release, release + 8 * PERIOD, 0.2, 0.9)
+    # with 12 us the second period still averages 95 % of full swing, the third 99.5 %
+    assert fast < slow
+    assert slow == pytest.approx(3 * PERIOD, rel=0.02)
+
+
+def test_wake_up_fails_when_never_settled():
+    time, sine = growing_sine(20e-6, 5e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.wake_up(time, sine, 20e-6, time[-1], 0.4, 0.9)
+
+
+# ------------------------------------------------------------------------------
+# Worst pick
+# ------------------------------------------------------------------------------
+
+def test_largest_in_both_orders():
+    assert measure.largest([1.5, 3.0]) == 3.0
+    assert measure.largest([3.0, 1.5]) == 3.0
+
+
+def test_largest_rejects_empty_and_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.largest([])
+    with pytest.raises(measure.MeasureError):
+        measure.largest([1.0, float("nan")])
+
+
+# ------------------------------------------------------------------------------
+# Post script on files
+# ------------------------------------------------------------------------------
+
+def write_run(folder, lag=20.0, supply="1.2 2.5\n"):
+    release = 32e-6
+    time = np.arange(0, 212e-6, 10e-9)
+    after = np.clip(time - release, 0, None)
+    phase = 2 * math.pi * FREQ * after
+    active = (time > release) & (time < 172e-6)
+    sine = np.where(active, 0.9 + 0.1 * np.sin(phase - math.radians(lag)), 0.9)
+    cosine = np.where(active & (np.cos(phase) > 0), VDD, 0.0)
+    pd = np.where(active, 0.0, VDD)
+    with open(folder / "top_wave.txt", "w") as handle:
+        handle.write("time v(vdd) v(pd) v(sine) v(cosine) v(xdut.dac)\n")
+        for row in zip(time, np.full_like(time, VDD), pd, sine, cosine, sine):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    (folder / "top_supply.txt").write_text(supply)
+
+
+def test_post_script_figures(tmp_path, capsys):
+    write_run(tmp_path, lag=20.0)
+    assert top_post.main(["top_post", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["freq_khz"]) == pytest.approx(39.0625, rel=1e-4)
+    assert float(printed["vpp_mv"]) == pytest.approx(200, rel=2e-3)
+    assert float(printed["lag_deg"]) == pytest.approx(20, abs=0.3)
+    assert float(printed["ipd_ua"]) == pytest.approx(2.5)
+    assert float(printed["wake_us"]) < 2 * PERIOD * 1e6 + 1
+
+
+def test_post_script_takes_reentry_current_when_larger(tmp_path, capsys):
+    write_run(tmp_path, supply="4.0 0.5\n")
+    assert top_post.main(["top_post", str(tmp_path)]) == 0
+    assert "ipd_ua = 4\n" in capsys.readouterr().out
+
+
+def test_post_script_fails_on_missing_file(tmp_path):
+    assert top_post.main(["top_post", str(tmp_path)]) == 1
+
+
+def test_post_script_fails_on_garbled_file(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "top_wave.txt").write_text("time v(vdd)\n0 1.8 7\n")
+    assert top_post.main(["top_post", str(tmp_path)]) == 1
+
+
+def test_post_script_fails_on_garbled_supply(tmp_path):
+    write_run(tmp_path, supply="1.2 many\n")
+    assert top_post.main(["top_post", str(tmp_path)]) == 1

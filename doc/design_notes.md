@@ -1,0 +1,67 @@
+# Riesine Design Notes
+
+Each design failure met while building the macro is kept here with its cause and its fix. Figures name the run that showed them. All runs so far are schematic.
+
+## 1. String power-down switch too weak in the cold
+
+A first string switch of 100 um of pfet_01v8 at `refh` measured 139 Ohm at tt and 543 Ohm at ss and -40 C (operating point with 1.0 V of gate drive, one finger scaled by twenty). With 1.0 V at its source the device is barely above threshold in the cold, and the taps bench read a systematic error of -0.051 % of span at tap 32 at tt alone. The switch is now 480 um (96 fingers of 5 um), about 115 Ohm at ss and -40 C, and the taps row reads -0.057 % (3 sigma of 30 samples) at tt and -0.055 % at the slow corner.
+
+## 2. ngspice control language has no round()
+
+The taps bench first called round() in its control block and every sample failed with "no function as round with that arity". It now uses floor(x + 0.5).
+
+## 3. Buffer offset and gain at the fast corner
+
+With a 200/0.5 um lvt output device and an 8/8 um first-stage mirror, the output device needed much less source-gate voltage than the mirror, so the first-stage output sat 0.17 V above the mirror node and the load PMOS neared triode at ff. The buffer then showed 8 mV of systematic offset and 39 dB of loop gain (1.1 % follower error). A 48/4 um mirror and an output length of 0.7 um make the two source-gate voltages track. The systematic offset is now under 0.7 mV and the loop gain at least 48.5 dB at every corner (buffer runs in its own folder, three corners).
+
+## 4. Buffer bandwidth under 1 MHz
+
+The first compensation, 7.3 pF with a 2 kOhm zero resistor, gave 0.78 MHz. The load pole (gm2 / CL, about 1.3 MHz) sits near the crossover because the lvt output device runs close to weak inversion at 50 uA, so a smaller capacitor alone costs phase margin. A 32 kOhm zero resistor puts the zero in the left half plane near the load pole, and 3.8 pF then gives 1.16 to 1.88 MHz with 58 to 76 degrees over the three corners (buffer_loop bench). With the zero resistor near 1 / gm2 the fast corner fell to 31 degrees.
+
+## 5. Copied decks need signoff's start-up options
+
+A deck copied from a signoff run folder and run with plain ngspice stopped at ss with "Fatal: Dsub negative" in the 0.42 um hvt bin. signoff starts ngspice with `ng_nomodcheck` and `ngbehavior=hsa`, so a private run folder needs a `.spiceinit` with both lines.
+
+## 6. pfet_01v8_lvt below 0.35 um
+
+The kit has no pfet_01v8_lvt bin under 0.35 um, and a shorter device ends the run with "incomplete or empty netlist".
+
+## 7. Stacked current dividers were inaccurate
+
+Series strings of unit devices divided against a parallel unit diode gave ratio errors of 6 to 17 % at 112 nA and 15 to 32 % at 15 nA in the kit models, which is tens of millivolts of OTA offset. Each divider is now built twice, once from each root diode, so the errors cancel between the two halves, and a 1:1 mirror turns the signal round at the output (OTA characterisation runs at tt).
+
+## 8. The 1:1 flip of the 8.9 nS path ran 6 to 7 % high
+
+Its diode sat at 0.4 V while its output sat at 0.9 V, and in weak inversion even a 20 um length does not hide that. An NMOS follower now lifts the diode's drain to about 0.97 V, and the systematic offset at 8.9 nS is about 1.3 mV (lone OTA, inputs at 0.9 V, tt).
+
+## 9. The 889 nS path had too much excess phase
+
+With long device stacks and 400 um^2 flips the 889 nS path showed -36 degrees at 200 kHz. Short single output devices (2.85/5 um, flips 8/4 um) cut this to -11 degrees. The cost is random offset at fsel 2 and 3, which the offset bench shows (section 11).
+
+## 10. OTA1's inverting input on the wrong node
+
+OTA1's inverting input was first wired to its own output node (C1) instead of the filter output. The filter then became two cascaded first-order sections, and every cutoff came out near 0.63 of its target with no peaking (filter bench at tt). The inverting input now takes the output, as the Butterworth topology needs.
+
+## 11. Output offset over the limit at fsel 2 and 3 (attempt 1)
+
+The offset bench at tt with 30 samples at each of -40, 27 and 125 C reads a 3-sigma output offset of -29.2 mV at -40 C against 15 mV. The 889 nS settings contribute a sigma of 6.2 to 6.7 mV, the 8.9 and 89 nS settings 2.7 to 2.9 mV. The 889 nS output devices are 10 um^2 and its flips 32 um^2, well below the 400 um^2 that the offset budget assumes, because larger devices there added too much phase at 200 kHz (section 9). The row stays in the pending list.
+
+## 12. Bank-switch leakage sized by channel length
+
+At ff and 125 C with the floating plate 0.1 V below ground, a 1/2 um bank switch leaked 0.27 nA, 0.42/4 um leaked 0.13 nA and 0.42/8 um leaked 0.099 nA (filter bench, fast). About 0.07 nA of that is junction current that a longer channel does not remove, so the switch sits 1.5 % under its 0.1 nA bound.
+
+## 13. Logic synthesis script details
+
+Yosys script files do not expand environment variables, so the synthesis script is Tcl and reads the Liberty path and output name from the environment. `check -assert` first reported `sel` and `sel_n` as undriven because the kit cells had no port directions until the Liberty file was read with `read_liberty -lib` ahead of synthesis. `dfflibmap` put a reset inverter in front of every flip-flop and abc kept all 56 of them, so `opt_merge` now runs before abc (318 cells became 263). `splitnets -ports` turned the buses into escaped one-bit ports that the testbench could not connect, so the converter splits bus bits itself.
+
+## 14. Testbench pitfalls in Icarus Verilog
+
+Icarus returns 1 from `$isunknown` on a concatenation of known values, so the reset test checks an XOR reduction instead. A reset that starts at 1 gives no rising edge, so the testbench starts `rst` low and raises it at 1 ns. Constant selects in `always_comb` drew "not fully supported" warnings, so the ring's next state is written as continuous assignments.
+
+## 15. Converter accepted a constant on a cell pin
+
+The Verilog to SPICE converter first passed a literal constant on a cell pin through to the netlist. It now exits 1 on it, and a test case holds that.
+
+## 16. Clock edge inside the logic
+
+The clock from a buf_2 rose in about 0.8 ns across the 56 clock pins. One clkbuf_8 inside the logic now drives them all.
