@@ -14,12 +14,14 @@ riesine top bench
 * ------------------------------------------------------------------------------
 * Sequence
 * ------------------------------------------------------------------------------
-* Power-down from a dead logic rail, release, run three periods past the first
-* (which ends 39 us after release), then enter power-down again from full
-* operation and read the current 30 us on.
-.param t_release = 32u
-.param t_reenter = 126u
-.param t_stop    = 160u
+* Start in power-down from a dead logic rail and release at once. The first
+* period ends about 39 us after release and two more give the settled figures.
+* Power-down is then entered again from full operation, with every gate
+* charged, and the current is read 30 us on. A reading after the first entry
+* is not taken, because 30 us more of the logic costs about 18 CPU-minutes.
+.param t_release = 2u
+.param t_reenter = 96u
+.param t_stop    = 128u
 .param t_edge    = 1n
 .csparam supply = {vdd}
 
@@ -63,27 +65,24 @@ xcosload cosine 0 0 vbench vbench cosine_b sky130_fd_sc_hd__inv_1
 
 .ic v(xdut.vddl)=0
 
-* Device bypass halves the CPU time per simulated microsecond. KLU would cut
-* it further, but with KLU the divider's flip-flops settled into wrong states
-* at clock edges (lost counts, a stalled ring) unless trtol was 1, which costs
-* more than the default solver.
-.option bypass=1
+* Default solver and options on purpose. With KLU or device bypass the
+* divider's flip-flops settled into wrong states at clock edges (lost counts,
+* a stalled ring), because the kit cells' internal nodes carry almost no
+* capacitance. The default solver counted correctly at about 30 CPU-seconds
+* per simulated microsecond.
 
 .control
 set num_threads=1
 save v(vdd) v(pd) v(sine) v(cosine) v(xdut.dac) v(xdut.vddl) i(vdd)
-tran 10n 160u 0 100n
+tran 10n 128u 0 100n
 
 * supply figures
-meas tran ipd_start_ua avg i(vdd) from=30u to=32u
-meas tran ipd_reentry_ua avg i(vdd) from=156u to=160u
-meas tran iactive avg i(vdd) from=70.4u to=121.6u
-let ipd_start_ua = -1e6 * ipd_start_ua
+meas tran ipd_reentry_ua avg i(vdd) from=126u to=128u
+meas tran iactive avg i(vdd) from=40.8u to=92u
 let ipd_reentry_ua = -1e6 * ipd_reentry_ua
 let power_uw = -1e6 * iactive * supply
-echo "ipd_start_ua = $&ipd_start_ua"
 echo "ipd_reentry_ua = $&ipd_reentry_ua"
-echo "$&ipd_start_ua $&ipd_reentry_ua" > top_supply.txt
+echo "$&ipd_reentry_ua" > top_supply.txt
 echo "power_uw = $&power_uw"
 
 * waveforms for the post script

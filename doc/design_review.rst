@@ -32,14 +32,14 @@ The table lists every finding with its covering run and its result so far.
      - fatal
      - nfet_01v8_lvt followers shift both OTA inputs down into a PMOS pair.
      - ``filter`` (gm at 0.8 V and 1.0 V common mode), ``top`` at slow
-     - gm 928 and 933 nS at 0.8 and 1.0 V (tt), 1094 and 1099 nS at slow, 792 and 801 nS at fast.
+     - gm of the 889 nS path flat with common mode at every corner (gm_cm_pct below).
    * - R2
      - Both OTA inputs carry the signal, so a fixed-gate triode PMOS moves gm
        by 15 to 30 % over the common mode and limits SFDR through HD2.
      - fatal
      - The triode gate follows the pair's common source through a replica.
      - ``filter`` (gm_cm_pct at every corner)
-     - gm_cm_pct 0.57 (tt), 0.51 (slow), 1.05 (fast).
+     - gm_cm_pct 0.30 (tt), 0.13 (slow), 0.89 (fast).
    * - R3
      - The reset taken from ``pd`` ends before the switched rail has risen, so
        the ring starts with no token or with several.
@@ -62,7 +62,7 @@ The table lists every finding with its covering run and its result so far.
      - Banks are switched at the ground-side plate, with balanced n+ and p+
        drains on C1.
      - ``offset`` at 125 C, worst of four cutoffs
-     - Part of output_offset, which is missed through the 889 nS settings (R7). Nominal fsel 0 offset 1.5 mV at 27 C.
+     - Part of output_offset, met: -13.4 mV 3 sigma at -40 C and 13.0 mV at 125 C, worst of four cutoffs.
    * - R6
      - A ``div`` change inside the setup window splits the step enable and
        leaves two tokens or none.
@@ -78,7 +78,7 @@ The table lists every finding with its covering run and its result so far.
      - V_L near 100 mV, mirror and divider devices near 400 um^2, at most two
        division stages at nanoampere level.
      - ``offset`` (30 samples at -40, 27 and 125 C)
-     - Missed at fsel 2 and 3: output_offset -29.2 mV 3 sigma at -40 C. Sigma at fsel 0 and 1 is 2.7 to 2.9 mV.
+     - Met after a second design: output_offset -13.4 mV 3 sigma at -40 C, sigma 2.3 to 2.9 mV for each setting. The 200 kHz setting has its own faster path on larger banks.
    * - R8
      - The buffer's output PMOS leaks into the load in power-down at ff and
        125 C.

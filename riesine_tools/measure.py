@@ -157,26 +157,28 @@ def lag_degrees(time, sine, cosine, vdd, edges):
     return float(np.mean(lags))
 
 
-def wake_up(time, sine, release, stop, settled_vpp, level, tolerance=0.02):
+def wake_up(time, sine, release, stop, settled_vpp, level, period, tolerance=0.02):
     """Time from release to the end of the first period within tolerance.
 
-    Periods run between upward crossings of the settled midline, and every
-    later period up to stop must stay within tolerance as well.
+    Each upward crossing of the settled midline after release ends a period of
+    the settled length, and every later period up to stop must stay within
+    tolerance as well. A period that would start before release is skipped.
     """
     time, sine = _check(time, sine)
-    if settled_vpp <= 0:
-        raise MeasureError("settled amplitude must be positive")
+    if settled_vpp <= 0 or period <= 0:
+        raise MeasureError("settled amplitude and period must be positive")
     edges, _ = periods(time, sine, release, stop, level=level)
-    if edges.size < 2:
+    edges = edges[edges - period >= release]
+    if edges.size == 0:
         raise MeasureError("no whole period after release")
     spans = []
-    for begin, end in zip(edges[:-1], edges[1:]):
-        inside = (time >= begin) & (time < end)
+    for end in edges:
+        inside = (time >= end - period) & (time < end)
         spans.append(np.max(sine[inside]) - np.min(sine[inside]))
     good = [abs(span / settled_vpp - 1) <= tolerance for span in spans]
     for index in range(len(good)):
         if all(good[index:]):
-            return float(edges[index + 1] - release)
+            return float(edges[index] - release)
     raise MeasureError("the amplitude never settles within tolerance")
 
 

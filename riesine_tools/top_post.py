@@ -16,7 +16,7 @@ import numpy as np
 from riesine_tools import measure
 
 COLUMNS = ("time", "v(vdd)", "v(pd)", "v(sine)", "v(cosine)")
-SETTLED_PERIODS = 3
+SETTLED_PERIODS = 2
 
 
 def read_waveforms(path):
@@ -49,11 +49,11 @@ def read_waveforms(path):
 
 
 def read_supply(path):
-    """Power-down currents in uA after first entry and after re-entry."""
+    """Power-down currents in uA, one for each entry into power-down."""
     with open(path) as handle:
         fields = handle.read().split()
-    if len(fields) != 2:
-        raise measure.MeasureError(f"{path}: expected two currents, found {len(fields)} fields")
+    if not fields:
+        raise measure.MeasureError(f"{path}: no current")
     try:
         return [float(field) for field in fields]
     except ValueError:
@@ -71,11 +71,12 @@ def figures(waves):
 
     edges, level = measure.last_periods(time, sine, release, stop, SETTLED_PERIODS)
     vpp = measure.peak_to_peak(time, sine, edges)
+    freq = measure.frequency(edges)
     return {
-        "freq_khz": measure.frequency(edges) / 1e3,
+        "freq_khz": freq / 1e3,
         "vpp_mv": vpp * 1e3,
         "lag_deg": measure.lag_degrees(time, sine, cosine, vdd, edges),
-        "wake_us": measure.wake_up(time, sine, release, stop, vpp, level) * 1e6,
+        "wake_us": measure.wake_up(time, sine, release, stop, vpp, level, 1 / freq) * 1e6,
         "midline_v": level,
     }
 

@@ -15,7 +15,7 @@ xf1bn  f1b   fsel1 vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0
 xf0bp  f0b   fsel0 vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xf0bn  f0b   fsel0 vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
-* 889 nS for fsel 2 and 3
+* 889 nS for fsel 2, fast path for fsel 3 (with s89)
 xa1p   s889b fsel1 vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xa2p   s889b pdb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xa1n   s889b fsel1 a1    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
@@ -23,12 +23,10 @@ xa2n   a1    pdb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0
 xa3p   s889  s889b vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xa3n   s889  s889b vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
-* 89 nS for fsel 1
-xb1p   s89b  f1b   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+* 89 nS for fsel 1, fast path for fsel 3 (with s889)
 xb2p   s89b  fsel0 vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xb3p   s89b  pdb   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xb1n   s89b  f1b   b1    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
-xb2n   b1    fsel0 b2    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xb2n   s89b  fsel0 b2    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xb3n   b2    pdb   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xb4p   s89   s89b  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xb4n   s89   s89b  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
@@ -49,6 +47,10 @@ xd2p   big   fsel0 vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0
 xd1n   big   fsel1 m1    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xd2n   m1    fsel0 vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
+* Fast banks for fsel 3
+xg1p   fast  big   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xg1n   fast  big   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
 * ------------------------------------------------------------------------------
 * Transconductors
 * ------------------------------------------------------------------------------
@@ -68,9 +70,13 @@ xc2fix out vss  sky130_fd_pr__cap_mim_m3_1 w=14.05 l=14.05  $ 0.5 pF less the ou
 xc2ba  out bc2  sky130_fd_pr__cap_mim_m3_1 w=27.2  l=27.2   $ 3 x 1.5 pF
 xc2bb  out bc2  sky130_fd_pr__cap_mim_m3_1 w=27.2  l=27.2
 xc2bc  out bc2  sky130_fd_pr__cap_mim_m3_1 w=27.2  l=27.2
+xc1f   c1  bf1  sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55  $ 3 pF, 4 pF in all with the fast path
+xc2f   out bf2  sky130_fd_pr__cap_mim_m3_1 w=27.2  l=27.2   $ 1.5 pF
 
 * Bank switches are long so that each leaks under 0.1 nA off at ff and 125 C.
 xsw1   bc1 big  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw2   bc2 big  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw3   bf1 fast vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw4   bf2 fast vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends riesine_biquad

@@ -7,12 +7,12 @@
 * ------------------------------------------------------------------------------
 * Bias
 * ------------------------------------------------------------------------------
-xpib0     ib      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=5     l=4     ad=1.45   as=1.45   pd=10.58  ps=10.58  $ diode for the 1 uA from the bias block
-xpib1     ib      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=5     l=4     ad=1.45   as=1.45   pd=10.58  ps=10.58
-xpib2     ib      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=5     l=4     ad=1.45   as=1.45   pd=10.58  ps=10.58
-xpib3     ib      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=5     l=4     ad=1.45   as=1.45   pd=10.58  ps=10.58
-xpnb0     nb      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=5     l=4     ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 0.5 uA into the nmos bias diode
-xpnb1     nb      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=5     l=4     ad=1.45   as=1.45   pd=10.58  ps=10.58
+xpib0     ib      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58  $ diode for the 1 uA, units match the tails
+xpib1     ib      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58
+xpib2     ib      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58
+xpib3     ib      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58
+xpnb0     nb      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 0.5 uA into the nmos bias diode
+xpnb1     nb      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58
 xnnb0     nb      nb      vss     vss   sky130_fd_pr__nfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58  $ long and wide, stays in weak inversion
 xnnb1     nb      nb      vss     vss   sky130_fd_pr__nfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58
 
@@ -32,16 +32,16 @@ xsfn1     g2      nb      vss     vss   sky130_fd_pr__nfet_01v8     w=10    l=8 
 * Degenerated pair
 * ------------------------------------------------------------------------------
 * Pair, triode devices and replica share one n-well tied to cm.
-xtp0      s1      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=5     l=4     ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 1.25 uA tail per side
-xtp1      s1      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=5     l=4     ad=1.45   as=1.45   pd=10.58  ps=10.58
-xtp2      s1      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=5     l=4     ad=1.45   as=1.45   pd=10.58  ps=10.58
-xtp3      s1      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=5     l=4     ad=1.45   as=1.45   pd=10.58  ps=10.58
-xtp4      s1      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=5     l=4     ad=1.45   as=1.45   pd=10.58  ps=10.58
-xtn0      s2      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=5     l=4     ad=1.45   as=1.45   pd=10.58  ps=10.58
-xtn1      s2      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=5     l=4     ad=1.45   as=1.45   pd=10.58  ps=10.58
-xtn2      s2      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=5     l=4     ad=1.45   as=1.45   pd=10.58  ps=10.58
-xtn3      s2      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=5     l=4     ad=1.45   as=1.45   pd=10.58  ps=10.58
-xtn4      s2      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=5     l=4     ad=1.45   as=1.45   pd=10.58  ps=10.58
+xtp0      s1      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 1.25 uA per side, 80 um2 units for offset
+xtp1      s1      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtp2      s1      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtp3      s1      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtp4      s1      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtn0      s2      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58  $ tail units for offset
+xtn1      s2      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtn2      s2      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtn3      s2      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58
+xtn4      s2      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58
 xm1       dn1     g1      s1      cm    sky130_fd_pr__pfet_01v8_lvt w=40    l=4     ad=11.6   as=11.6   pd=80.58  ps=80.58  $ weak inversion, 160 um2
 xm2       dn2     g2      s2      cm    sky130_fd_pr__pfet_01v8_lvt w=40    l=4     ad=11.6   as=11.6   pd=80.58  ps=80.58
 xrp       s1      vg      cm      cm    sky130_fd_pr__pfet_01v8_lvt w=16    l=8     ad=4.64   as=4.64   pd=32.58  ps=32.58  $ sets V_L near 100 mV
@@ -75,23 +75,103 @@ xdn27     dn2     dn2     vss     vss   sky130_fd_pr__nfet_01v8     w=4     l=10
 xdn28     dn2     dn2     vss     vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
 xdn29     dn2     dn2     vss     vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-* ------------------------------------------------------------------------------
-* Dividers
-* ------------------------------------------------------------------------------
 * Each divider is built twice, once from each root, so their systematic
 * ratio errors cancel at the output. Only the 1:1 flips add a ratio error.
 
-* 889 nS, division by 10
-* Series switches cut the short 889 nS outputs from out at the other settings,
-* to keep their off leakage away from the nA outputs.
-xk889n    out     s889    k889a   vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ n+ drain on out
-xk889p    out     s889b   k889q   vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ p+ drain on out, same area
-xn889a    k889a   g889a   vss     vss   sky130_fd_pr__nfet_01v8     w=2.85  l=5     ad=0.8265 as=0.8265 pd=6.28   ps=6.28   $ short for speed at 200 kHz
-xn889b    q889    g889b   vss     vss   sky130_fd_pr__nfet_01v8     w=2.85  l=5     ad=0.8265 as=0.8265 pd=6.28   ps=6.28
-xq889d    q889    q889    vdd     vdd   sky130_fd_pr__pfet_01v8     w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58  $ small for a pole above 4 MHz at 112 nA
-xq889o    k889q   q889    vdd     vdd   sky130_fd_pr__pfet_01v8     w=8     l=4     ad=2.32   as=2.32   pd=16.58  ps=16.58
+* ------------------------------------------------------------------------------
+* 889 nS for fsel 2
+* ------------------------------------------------------------------------------
+* Division by 8 in identical composites from both roots, then a 1:1 flip.
+* This path serves only the 20 kHz setting, so its devices are sized for
+* matching. Series switches keep their off leakage away from the nA outputs.
+xk889n    out       s889    k889a     vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58  $ n+ drain on out
+xk889p    out       s889b   k889q     vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58  $ p+ drain on out, same area
+xn889a00  k889a     g889a   n889a_0_1 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58  $ 5 strings of 4 units, 800 um2
+xn889a01  n889a_0_1 g889a   n889a_0_2 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889a02  n889a_0_2 g889a   n889a_0_3 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889a03  n889a_0_3 g889a   vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889a10  k889a     g889a   n889a_1_1 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889a11  n889a_1_1 g889a   n889a_1_2 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889a12  n889a_1_2 g889a   n889a_1_3 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889a13  n889a_1_3 g889a   vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889a20  k889a     g889a   n889a_2_1 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889a21  n889a_2_1 g889a   n889a_2_2 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889a22  n889a_2_2 g889a   n889a_2_3 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889a23  n889a_2_3 g889a   vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889a30  k889a     g889a   n889a_3_1 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889a31  n889a_3_1 g889a   n889a_3_2 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889a32  n889a_3_2 g889a   n889a_3_3 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889a33  n889a_3_3 g889a   vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889a40  k889a     g889a   n889a_4_1 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889a41  n889a_4_1 g889a   n889a_4_2 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889a42  n889a_4_2 g889a   n889a_4_3 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889a43  n889a_4_3 g889a   vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889b00  q889      g889b   n889b_0_1 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58  $ same composite from the other root
+xn889b01  n889b_0_1 g889b   n889b_0_2 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889b02  n889b_0_2 g889b   n889b_0_3 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889b03  n889b_0_3 g889b   vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889b10  q889      g889b   n889b_1_1 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889b11  n889b_1_1 g889b   n889b_1_2 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889b12  n889b_1_2 g889b   n889b_1_3 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889b13  n889b_1_3 g889b   vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889b20  q889      g889b   n889b_2_1 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889b21  n889b_2_1 g889b   n889b_2_2 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889b22  n889b_2_2 g889b   n889b_2_3 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889b23  n889b_2_3 g889b   vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889b30  q889      g889b   n889b_3_1 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889b31  n889b_3_1 g889b   n889b_3_2 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889b32  n889b_3_2 g889b   n889b_3_3 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889b33  n889b_3_3 g889b   vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889b40  q889      g889b   n889b_4_1 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889b41  n889b_4_1 g889b   n889b_4_2 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889b42  n889b_4_2 g889b   n889b_4_3 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xn889b43  n889b_4_3 g889b   vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xq889d0   q889      q889    vdd       vdd   sky130_fd_pr__pfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58  $ 200 um2 flip, pole near 200 kHz at 150 nA
+xq889d1   q889      q889    vdd       vdd   sky130_fd_pr__pfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xq889d2   q889      q889    vdd       vdd   sky130_fd_pr__pfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xq889d3   q889      q889    vdd       vdd   sky130_fd_pr__pfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xq889d4   q889      q889    vdd       vdd   sky130_fd_pr__pfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xq889o0   k889q     q889    vdd       vdd   sky130_fd_pr__pfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xq889o1   k889q     q889    vdd       vdd   sky130_fd_pr__pfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xq889o2   k889q     q889    vdd       vdd   sky130_fd_pr__pfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xq889o3   k889q     q889    vdd       vdd   sky130_fd_pr__pfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xq889o4   k889q     q889    vdd       vdd   sky130_fd_pr__pfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-* 89 nS, division by 100
+* ------------------------------------------------------------------------------
+* Fast path for fsel 3
+* ------------------------------------------------------------------------------
+* Selected by s889 and s89 together. Half the root current, about 4.4 uS, on
+* 4 pF and 2 pF. The flip runs at 565 nA, so 200 um2 units keep the mirror
+* poles above 1 MHz and the output mirror under 1 mV of offset.
+xkfn0     out       s889    kfn_1     vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58  $ two switches in series give the AND of the selects
+xkfn1     kfn_1     s89     kfn       vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xkfp0     out       s889b   kfp_1     vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58  $ p+ drain on out, same area as xkfn0
+xkfp1     kfp_1     s89b    kfp       vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xnfa0     kfn       gfa     vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58  $ half of the root, unit 4/10
+xnfa1     kfn       gfa     vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xnfa2     kfn       gfa     vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xnfa3     kfn       gfa     vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xnfa4     kfn       gfa     vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xnfb0     qf        gfb     vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58  $ flip from the other root, same units
+xnfb1     qf        gfb     vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xnfb2     qf        gfb     vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xnfb3     qf        gfb     vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xnfb4     qf        gfb     vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xqfd0     qf        qf      vdd       vdd   sky130_fd_pr__pfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58  $ pfet unit 4/10
+xqfd1     qf        qf      vdd       vdd   sky130_fd_pr__pfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xqfd2     qf        qf      vdd       vdd   sky130_fd_pr__pfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xqfd3     qf        qf      vdd       vdd   sky130_fd_pr__pfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xqfd4     qf        qf      vdd       vdd   sky130_fd_pr__pfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
+xqfo0     kfp       qf      vdd       vdd   sky130_fd_pr__pfet_01v8     w=4.06  l=10    ad=1.1774 as=1.1774 pd=8.7    ps=8.7  $ 0.06 um wider to cancel the flip output conductance error
+xqfo1     kfp       qf      vdd       vdd   sky130_fd_pr__pfet_01v8     w=4.06  l=10    ad=1.1774 as=1.1774 pd=8.7    ps=8.7
+xqfo2     kfp       qf      vdd       vdd   sky130_fd_pr__pfet_01v8     w=4.06  l=10    ad=1.1774 as=1.1774 pd=8.7    ps=8.7
+xqfo3     kfp       qf      vdd       vdd   sky130_fd_pr__pfet_01v8     w=4.06  l=10    ad=1.1774 as=1.1774 pd=8.7    ps=8.7
+xqfo4     kfp       qf      vdd       vdd   sky130_fd_pr__pfet_01v8     w=4.06  l=10    ad=1.1774 as=1.1774 pd=8.7    ps=8.7
+
+
+* ------------------------------------------------------------------------------
+* 89 nS for fsel 1, division by 100
+* ------------------------------------------------------------------------------
 xn89a00   out     g89a    n89a_0_1 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ 9 units in series
 xn89a01   n89a_0_1 g89a    n89a_0_2 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
 xn89a02   n89a_0_2 g89a    n89a_0_3 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -110,10 +190,14 @@ xn89b05   n89b_0_5 g89b    n89b_0_6 vss   sky130_fd_pr__nfet_01v8     w=4     l=
 xn89b06   n89b_0_6 g89b    n89b_0_7 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
 xn89b07   n89b_0_7 g89b    n89b_0_8 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
 xn89b08   n89b_0_8 g89b    vss     vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
-xq89d     q89     q89     vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=10    ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 100 um2 keeps the pole near 100 kHz
-xq89o     out     q89     vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=10    ad=2.9    as=2.9    pd=20.58  ps=20.58
+xq89d0    q89     q89     q89d_1  vdd   sky130_fd_pr__pfet_01v8     w=10    l=20    ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 400 um2 flip for offset, pole near 25 kHz
+xq89d1    q89d_1  q89     vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=20    ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 100 um2 keeps the pole near 100 kHz
+xq89o0    out     q89     q89o_1  vdd   sky130_fd_pr__pfet_01v8     w=10    l=20    ad=2.9    as=2.9    pd=20.58  ps=20.58  $ W kept so the out drain is unchanged
+xq89o1    q89o_1  q89     vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=20    ad=2.9    as=2.9    pd=20.58  ps=20.58
 
-* 8.9 nS, division by 100 then by 10
+* ------------------------------------------------------------------------------
+* 8.9 nS for fsel 0, division by 100 then by 10
+* ------------------------------------------------------------------------------
 xn100a00  d2a     g100a   n100a_0_1 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ first stage
 xn100a01  n100a_0_1 g100a   n100a_0_2 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
 xn100a02  n100a_0_2 g100a   n100a_0_3 vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -178,28 +262,58 @@ xp10b22   p10b_2_2 d2b     p10b_2_3 vdd   sky130_fd_pr__pfet_01v8     w=4     l=
 xp10b23   p10b_2_3 d2b     vdd     vdd   sky130_fd_pr__pfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
 * The follower lifts the flip diode drain to about 0.9 V, the level of out,
 * because at 0.4 V against 0.9 V the 1:1 flip runs 6% high in weak inversion.
-xq8d      q8x     q8      vss     vss   sky130_fd_pr__nfet_01v8     w=5     l=20    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 100 um2, pole near 10 kHz
-xq8o      out     q8      vss     vss   sky130_fd_pr__nfet_01v8     w=5     l=20    ad=1.45   as=1.45   pd=10.58  ps=10.58
+xq8d0     q8x     q8      q8d_1   vss   sky130_fd_pr__nfet_01v8     w=5     l=20    ad=1.45   as=1.45   pd=10.58  ps=10.58  $ 400 um2 flip for offset, W kept so the out drain is unchanged
+xq8d1     q8d_1   q8      q8d_2   vss   sky130_fd_pr__nfet_01v8     w=5     l=20    ad=1.45   as=1.45   pd=10.58  ps=10.58
+xq8d2     q8d_2   q8      q8d_3   vss   sky130_fd_pr__nfet_01v8     w=5     l=20    ad=1.45   as=1.45   pd=10.58  ps=10.58
+xq8d3     q8d_3   q8      vss     vss   sky130_fd_pr__nfet_01v8     w=5     l=20    ad=1.45   as=1.45   pd=10.58  ps=10.58
+xq8o0     out     q8      q8o_1   vss   sky130_fd_pr__nfet_01v8     w=5     l=20    ad=1.45   as=1.45   pd=10.58  ps=10.58
+xq8o1     q8o_1   q8      q8o_2   vss   sky130_fd_pr__nfet_01v8     w=5     l=20    ad=1.45   as=1.45   pd=10.58  ps=10.58
+xq8o2     q8o_2   q8      q8o_3   vss   sky130_fd_pr__nfet_01v8     w=5     l=20    ad=1.45   as=1.45   pd=10.58  ps=10.58
+xq8o3     q8o_3   q8      vss     vss   sky130_fd_pr__nfet_01v8     w=5     l=20    ad=1.45   as=1.45   pd=10.58  ps=10.58
 xq8f      vdd     q8x     q8      vss   sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
 xq8s      q8      nb      vss     vss   sky130_fd_pr__nfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 0.25 uA follower bias
 
 * ------------------------------------------------------------------------------
 * Gain select
 * ------------------------------------------------------------------------------
-xa889a    dn1     s889    g889a   vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
-xo889a    g889a   s889b   vss     vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xa889b    dn2     s889    g889b   vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
-xo889b    g889b   s889b   vss     vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xa89a     dn1     s89     g89a    vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
-xo89a     g89a    s89b    vss     vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xa89b     dn2     s89     g89b    vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
-xo89b     g89b    s89b    vss     vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* Each gate is passed through two switches in series and pulled down by either
+* select, so s889 with s89 enables the fast path alone.
+xa889a    dn1       s889    h889a     vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xc889a    h889a     s89b    g889a     vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xo889a    g889a     s889b   vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xp889a    g889a     s89     vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xa889b    dn2       s889    h889b     vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xc889b    h889b     s89b    g889b     vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xo889b    g889b     s889b   vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xp889b    g889b     s89     vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xa89a     dn1       s89     h89a      vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xc89a     h89a      s889b   g89a      vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xo89a     g89a      s89b    vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xp89a     g89a      s889    vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xa89b     dn2       s89     h89b      vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xc89b     h89b      s889b   g89b      vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xo89b     g89b      s89b    vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xp89b     g89b      s889    vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xafa      dn1       s889    hfa       vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xcfa      hfa       s89     gfa       vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xofa      gfa       s889b   vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xpfa      gfa       s89b    vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xhfa      hfa       s889b   vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ holds the node between the switches in power-down
+xafb      dn2       s889    hfb       vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xcfb      hfb       s89     gfb       vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xofb      gfb       s889b   vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xpfb      gfb       s89b    vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xhfb      hfb       s889b   vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xa100a    dn1     s8      g100a   vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
 xo100a    g100a   s8b     vss     vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xa100b    dn2     s8      g100b   vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
 xo100b    g100b   s8b     vss     vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xoq889    q889    s889    vdd     vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xoq89     q89     s89     vdd     vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xoq889    q889      s889    vdd       vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xpq889    q889      s89b    vdd       vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xoq89     q89       s89     vdd       vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xpq89     q89       s889b   vdd       vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xoqf      qf        s889    vdd       vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xpqf      qf        s89     vdd       vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xod2a     d2a     s8      vdd     vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xod2b     d2b     s8      vdd     vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xoq8      q8      s8b     vss     vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42

@@ -106,14 +106,14 @@ def test_wake_up_of_known_envelope():
     time, sine = growing_sine(release, rise)
     # 2 % of amplitude is reached 3.9 time constants after release (19.6 us),
     # so the first period judged whole ends at the second crossing after it
-    wake = measure.wake_up(time, sine, release, time[-1], 0.2, 0.9)
+    wake = measure.wake_up(time, sine, release, time[-1], 0.2, 0.9, PERIOD)
     assert wake == pytest.approx(2 * PERIOD, rel=0.02)
 
 
 def test_wake_up_slower_envelope_takes_longer():
     release = 20e-6
-    fast = measure.wake_up(*growing_sine(release, 2e-6), release, release + 8 * PERIOD, 0.2, 0.9)
-    slow = measure.wake_up(*growing_sine(release, 12e-6), release, release + 8 * PERIOD, 0.2, 0.9)
+    fast = measure.wake_up(*growing_sine(release, 2e-6), release, release + 8 * PERIOD, 0.2, 0.9, PERIOD)
+    slow = measure.wake_up(*growing_sine(release, 12e-6), release, release + 8 * PERIOD, 0.2, 0.9, PERIOD)
     # with 12 us the second period still averages 95 % of full swing, the third 99.5 %
     assert fast < slow
     assert slow == pytest.approx(3 * PERIOD, rel=0.02)
@@ -122,7 +122,7 @@ def test_wake_up_slower_envelope_takes_longer():
 def test_wake_up_fails_when_never_settled():
     time, sine = growing_sine(20e-6, 5e-6)
     with pytest.raises(measure.MeasureError):
-        measure.wake_up(time, sine, 20e-6, time[-1], 0.4, 0.9)
+        measure.wake_up(time, sine, 20e-6, time[-1], 0.4, 0.9, PERIOD)
 
 
 # ------------------------------------------------------------------------------
@@ -145,12 +145,12 @@ def test_largest_rejects_empty_and_nan():
 # Post script on files
 # ------------------------------------------------------------------------------
 
-def write_run(folder, lag=20.0, supply="1.2 2.5\n"):
-    release = 32e-6
-    time = np.arange(0, 212e-6, 10e-9)
+def write_run(folder, lag=20.0, supply="2.5\n"):
+    release = 2e-6
+    time = np.arange(0, 128e-6, 10e-9)
     after = np.clip(time - release, 0, None)
     phase = 2 * math.pi * FREQ * after
-    active = (time > release) & (time < 172e-6)
+    active = (time > release) & (time < 96e-6)
     sine = np.where(active, 0.9 + 0.1 * np.sin(phase - math.radians(lag)), 0.9)
     cosine = np.where(active & (np.cos(phase) > 0), VDD, 0.0)
     pd = np.where(active, 0.0, VDD)
@@ -172,10 +172,23 @@ def test_post_script_figures(tmp_path, capsys):
     assert float(printed["wake_us"]) < 2 * PERIOD * 1e6 + 1
 
 
-def test_post_script_takes_reentry_current_when_larger(tmp_path, capsys):
+def test_post_script_takes_largest_current(tmp_path, capsys):
     write_run(tmp_path, supply="4.0 0.5\n")
     assert top_post.main(["top_post", str(tmp_path)]) == 0
     assert "ipd_ua = 4\n" in capsys.readouterr().out
+    write_run(tmp_path, supply="0.5 4.0\n")
+    assert top_post.main(["top_post", str(tmp_path)]) == 0
+    assert "ipd_ua = 4\n" in capsys.readouterr().out
+
+
+def test_wake_up_without_crossing_at_walk_start():
+    # the sine starts at its peak, so no crossing marks the start of the walk
+    release = 20e-6
+    time = np.arange(0, release + 6 * PERIOD, 10e-9)
+    after = np.clip(time - release, 0, None)
+    sine = np.where(time > release, 0.9 + 0.1 * np.cos(2 * math.pi * FREQ * after), 0.9)
+    wake = measure.wake_up(time, sine, release, time[-1], 0.2, 0.9, PERIOD)
+    assert wake == pytest.approx(1.75 * PERIOD, rel=0.02)
 
 
 def test_post_script_fails_on_missing_file(tmp_path):
@@ -189,5 +202,5 @@ def test_post_script_fails_on_garbled_file(tmp_path):
 
 
 def test_post_script_fails_on_garbled_supply(tmp_path):
-    write_run(tmp_path, supply="1.2 many\n")
+    write_run(tmp_path, supply="many\n")
     assert top_post.main(["top_post", str(tmp_path)]) == 1

@@ -20,17 +20,17 @@ The table below gives the state of every row of the specification. Every figure 
 
 | Row | Limit | Schematic result | Bench, corners | State |
 |---|---|---|---|---|
-| sine_frequency | 39.0 to 39.125 kHz | not yet printed by a completed run | top, tt | open |
-| sine_amplitude | 190 to 210 mV | not yet printed by a completed run | top, tt slow fast | open |
-| cosine_lag | 8 to 35 deg | not yet printed by a completed run | top, tt slow fast | open |
-| wake_up | at most 60 us | not yet printed by a completed run | top, tt slow fast | open |
-| powerdown_current | at most 5 uA | 0.16 uA at tt (divider not stepping in that run) | top, fast | open |
-| active_power | at most 360 uW | 131 uW at tt (divider not stepping in that run) | top, tt | open |
-| output_offset | 3 sigma within 15 mV | -29.2 mV at -40 C | offset, tt, 30 samples at -40, 27, 125 C | missed, attempt 1 |
+| sine_frequency | 39.0 to 39.125 kHz | not yet printed by a finished run | top, tt | open |
+| sine_amplitude | 190 to 210 mV | not yet printed by a finished run | top, tt slow fast | open |
+| cosine_lag | 8 to 35 deg | not yet printed by a finished run | top, tt slow fast | open |
+| wake_up | at most 60 us | not yet printed by a finished run | top, tt slow fast | open |
+| powerdown_current | at most 5 uA | not yet printed by a finished run | top, fast | open |
+| active_power | at most 360 uW | not yet printed by a finished run | top, tt | open |
+| output_offset | 3 sigma within 15 mV | -13.4 mV at -40 C, -11.6 at 27 C, 13.0 at 125 C | offset, tt, 30 samples at each temperature | met |
 | tap_error | 3 sigma within 0.1 % of span | -0.057 % (tt), -0.055 % (slow) | taps, 30 samples | met on the schematic |
 | buffer_stability | at least 45 deg | 67.1 (tt), 75.5 (slow), 57.9 (fast) | buffer_loop | met |
-| filter_stability | at most 1.0 dB | 0.45 (tt), 0.37 (slow), 0.75 (fast) | filter | met |
-| cutoff_200hz (stretch) | 150 to 250 Hz | 215 (tt), 240 (slow), 181 (fast) | filter | met |
+| filter_stability | at most 1.0 dB | 0.43 (tt), 0.27 (slow), 0.80 (fast) | filter | met |
+| cutoff_200hz (stretch) | 150 to 250 Hz | 217 (tt), 241 (slow), 173 (fast) | filter | met |
 | sfdr, sfdr_stretch | at least 50 dB, 60 dB | model not built | model_sfdr | open |
 | model_agreement | within 2 % | model not built | agreement | open |
 | logic_bench | 0 failures | 0 of 47 | logic (Icarus, RTL and mapped netlist) | met |
@@ -45,7 +45,7 @@ The project needs ngspice, Yosys, Icarus Verilog, Python 3 with venv, and the si
 | `make top` | the main job: the whole circuit at 39.06 kHz at the typical corner (`signoff sim signoff/riesine.toml top --corner tt`), printing its figures and plotting sine, cosine and supply current to `build/top_tt.png` |
 | `make test` | the tests: measurement code, the logic testbench on RTL and mapped netlist, and the netlist converter |
 
-`.ci/run` runs the tests, builds everything from source (`make all`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. One top-bench run takes about an hour of CPU time, so a CI run takes about as long, with the three corners in parallel.
+`.ci/run` runs the tests, builds everything from source (`make all`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. One top-bench run takes about 75 CPU-minutes, because only ngspice's default solver simulates the kit flip-flops of the divider correctly, so a CI run takes about as long with the three corners in parallel.
 
 ## 3. Sign-off
 

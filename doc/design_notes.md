@@ -65,3 +65,21 @@ The Verilog to SPICE converter first passed a literal constant on a cell pin thr
 ## 16. Clock edge inside the logic
 
 The clock from a buf_2 rose in about 0.8 ns across the 56 clock pins. One clkbuf_8 inside the logic now drives them all.
+
+## 17. Divider lost counts under fast simulator settings
+
+The first top runs showed the token parked on tap 16 for the whole run. A run of the logic alone with its counter bits probed showed bit 0, a toggle flip-flop, moving before its clock edge and back again, so the counter read 63, 63, 61, 59, 59, 57 instead of counting down. The same flip-flop alone toggled correctly. The cause is the simulation, not the logic: the kit cells' transistors carry no junction areas, so internal latch nodes hold almost no charge, and with the KLU solver (any trtol above 1 over a long run), or with device bypass, Newton settles those latches into the wrong state at some clock edges. The Icarus testbench on the same mapped netlist passes every case. The top bench now runs the default solver without bypass, which counted correctly, at about 30 CPU-seconds per simulated microsecond for the logic alone (runs of 3 us and 24 us of the logic with the synchroniser, tt).
+
+## 18. Top bench run time
+
+At that speed a top-bench run of 128 us takes about 75 CPU-minutes against the 10 minutes planned, so the reading of the power-down current after the first entry was dropped. The bench reads it after entering power-down again from full operation, which is the harder case, and CI runs the three corners in parallel.
+
+## 19. Offset of the 889 nS path (attempt 2)
+
+The mirror pole scales with output current over device area, while mismatch falls only with the square root of area, so at 113 nA no 889 nS path was both fast enough for 200 kHz and matched well enough. Larger devices with the flip at the root current gave 25 degrees of excess phase and 3.1 to 5.3 dB of peaking at fsel 3, and a phase-lead resistor in series with the fsel 3 banks did not track over the corners. The fix gives fsel 3 its own path at half the root current (about 4.4 uS) into a 3 pF and 1.5 pF bank (4 pF and 2 pF in all), with 200 um^2 flips at 565 nA. The 889 nS path now serves fsel 2 alone and is sized for matching (800 um^2 composites from both roots, a 200 um^2 flip), and the 89 and 8.9 nS flips grew to 400 um^2 by series units. The offset row now reads -13.4 mV 3 sigma at -40 C against 15 mV (offset bench, tt, 30 samples at each temperature).
+
+Four trials failed on the way. Running fsel 3 on the existing large banks held their plates and read 6.9 uA of bank leakage. The 89 nS path on small banks for fsel 2 gave 5 to 13 dB of peaking. An nfet composite on one side against a pfet composite on the other left -12.9 mV of systematic offset at 27 C and +6.7 mV at 125 C, because body effect in stacked units does not cancel between n and p, so both sides now use identical nfet composites and a 1:1 flip. Widening the flips at the output drain gave +10 mV at fsel 0 and 125 C from unbalanced junction leakage on C1, so length was added with series units instead. An nfet of 40 um length is outside the model's range and became series 5/20 units.
+
+## 20. Side effects of the new fsel 3 path
+
+The 20 kHz setting now divides by 8, so its cutoff is 25.3 kHz at tt (28.0 kHz slow, 23.9 kHz fast), and the 200 kHz setting reads 317 kHz at tt (347 kHz slow, 305 kHz fast) in the filter bench. Neither cutoff is a row. The lag budget allows 120 to 600 kHz for the 200 kHz setting, and the biquad alone gives 13.5 to 15.8 degrees of lag at 39 kHz over the three corners.
