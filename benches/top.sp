@@ -65,11 +65,14 @@ xcosload cosine 0 0 vbench vbench cosine_b sky130_fd_sc_hd__inv_1
 
 .ic v(xdut.vddl)=0
 
-* Default solver and options on purpose. With KLU or device bypass the
-* divider's flip-flops settled into wrong states at clock edges (lost counts,
-* a stalled ring), because the kit cells' internal nodes carry almost no
-* capacitance. The default solver counted correctly at about 30 CPU-seconds
-* per simulated microsecond.
+* The kit cells' transistors carry no junction areas, so internal latch
+* nodes of the flip-flops hold almost no charge, and with long time steps
+* Newton settles some latches into the wrong state (the divider lost counts
+* and the ring stalled, with any solver). cshunt puts 1 fF from every node to
+* ground as a stand-in for the missing junction and wiring capacitance, and
+* trtol is tightened from 7 to 3. KLU then runs the logic alone at about
+* 15 to 19 CPU-seconds per simulated microsecond.
+.option klu cshunt=1e-15 trtol=3
 
 .control
 set num_threads=1

@@ -64,6 +64,47 @@ def simulate(tally, label, sources, defines):
         tally.fail(f"{label}: vvp exited with {result.returncode}")
 
 
+def subckt_lines(path, name):
+    """Instance lines of one subcircuit, joined and lower-cased, sorted."""
+    lines = []
+    inside = False
+    with open(path, encoding="utf-8") as handle:
+        text = handle.read().replace("\n+", " ")
+    for line in text.splitlines():
+        words = line.lower().split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
+            inside = True
+            lines.append(" ".join(words))
+        elif inside and words[0] == ".ends":
+            return sorted(lines)
+        elif inside:
+            lines.append(" ".join(words))
+    return None
+
+
+def check_simulated_netlist(tally):
+    """The netlist that signoff simulates holds the same logic as the one tested here."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        return
+    built = os.path.join(BUILD, "riesine_logic.spice")
+    try:
+        simulated = subckt_lines(path, "riesine_logic")
+        tested = subckt_lines(built, "riesine_logic")
+    except OSError as error:
+        tally.fail(f"netlist: {error}")
+        return
+    if simulated is None or tested is None:
+        tally.fail("netlist: riesine_logic is missing from the simulated or the built netlist")
+    elif simulated != tested:
+        tally.fail("netlist: the simulated riesine_logic differs from the tested one")
+    else:
+        tally.passed += 1
+        print(f"netlist: PASS the simulated riesine_logic equals the tested one ({len(tested) - 1} cells)")
+
+
 def main():
     tally = Tally()
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
@@ -87,6 +128,8 @@ def main():
         converter = subprocess.run([sys.executable, os.path.join(ROOT, "tests", "logic", "test_converter.py")],
                                    cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
         tally.read("converter", converter.stdout)
+        if built.returncode == 0:
+            check_simulated_netlist(tally)
 
     print(f"failures = {tally.failed}")
     print(f"{tally.passed} passed, {tally.failed} failed")
