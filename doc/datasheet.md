@@ -57,4 +57,4 @@ Each row of the specification is printed by one testbench of `signoff/riesine.to
 | slow | ss | 1.62 V | -40 C | high |
 | fast | ff | 1.98 V | 125 C | low |
 
-The offset and tap rows use 30 fixed-seed mismatch samples at the typical corner, the offset row at -40, 27 and 125 C. The top testbench runs the whole circuit with the logic as kit cells and real clock edges, from power-down on a dead logic rail through about three periods and back into power-down. ngspice's default solver is used there, because the KLU solver and device bypass let the kit flip-flops settle into wrong states at clock edges.
+The offset and tap rows use 30 fixed-seed mismatch samples at the typical corner, the offset row at -40, 27 and 125 C. The top testbench runs the whole circuit with the logic as kit cells and real clock edges, from power-down on a dead logic rail through about three periods and back into power-down. Because the kit's cell netlists carry no junction areas, that testbench adds 1 fF from every node to ground (ngspice's cshunt option) and tightens trtol to 3, without which the flip-flops of the divider settle into wrong states at some clock edges.

@@ -66,13 +66,24 @@ The Verilog to SPICE converter first passed a literal constant on a cell pin thr
 
 The clock from a buf_2 rose in about 0.8 ns across the 56 clock pins. One clkbuf_8 inside the logic now drives them all.
 
-## 17. Divider lost counts under fast simulator settings
+## 17. Divider lost counts in the transistor simulation
 
-The first top runs showed the token parked on tap 16 for the whole run. A run of the logic alone with its counter bits probed showed bit 0, a toggle flip-flop, moving before its clock edge and back again, so the counter read 63, 63, 61, 59, 59, 57 instead of counting down. The same flip-flop alone toggled correctly. The cause is the simulation, not the logic: the kit cells' transistors carry no junction areas, so internal latch nodes hold almost no charge, and with the KLU solver (any trtol above 1 over a long run), or with device bypass, Newton settles those latches into the wrong state at some clock edges. The Icarus testbench on the same mapped netlist passes every case. The top bench now runs the default solver without bypass, which counted correctly, at about 30 CPU-seconds per simulated microsecond for the logic alone (runs of 3 us and 24 us of the logic with the synchroniser, tt).
+The first top runs showed the token parked on tap 16 for the whole run. A run of the logic alone with its counter bits probed showed bit 0, a toggle flip-flop, moving before its clock edge and back again, so the counter read 63, 63, 61, 59, 59, 57 instead of counting down, while the same flip-flop alone toggled correctly and the Icarus testbench on the same mapped netlist passes every case. The kit cells' transistors carry no junction areas, so the latch nodes inside the flip-flops hold almost no charge, and with long time steps Newton settles some of them into the wrong state. Runs of the logic with its synchroniser over 24 us (tt) gave these results:
+
+| Simulator setting | Result over 24 us | CPU time |
+|---|---|---|
+| KLU, trtol 7 | counter wrong from the first clocks | 43 s for 3 us |
+| KLU, trtol 3, bypass | four steps, then the ring stalled | 410 s |
+| default solver, with or without bypass | one step, then the ring stalled | 410 to 490 s |
+| KLU, cshunt 1 fF | stepping, slope turns at the ends, first step 6 clocks early, one two-token clock repaired by the ring | 381 s |
+| KLU, cshunt 5 fF | token lost once during the wait and reloaded on tap 16, clean stepping after that | 578 s |
+| KLU, cshunt 1 fF, trtol 3 | clean stepping every two clocks and slope turns at the ends, first step 7 clocks early | 525 s |
+
+The top bench now runs KLU with cshunt of 1 fF, a stand-in for the junction and wiring capacitance that the kit's cell netlists leave out, and trtol of 3. The first step still comes about 7 clocks before the 64 that the RTL and the Icarus testbench give, so some count is still lost during the wait in the transistor simulation. Its cause was not found. The logic testbench in Icarus remains the check of the logic's function.
 
 ## 18. Top bench run time
 
-At that speed a top-bench run of 128 us takes about 75 CPU-minutes against the 10 minutes planned, so the reading of the power-down current after the first entry was dropped. The bench reads it after entering power-down again from full operation, which is the harder case, and CI runs the three corners in parallel.
+A top-bench run of 128 us takes about 40 to 50 CPU-minutes against the 10 minutes planned, so the reading of the power-down current after the first entry was dropped. The bench reads it after entering power-down again from full operation, which is the harder case, and CI runs the three corners in parallel.
 
 ## 19. Offset of the 889 nS path (attempt 2)
 
