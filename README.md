@@ -45,7 +45,7 @@ The project needs ngspice, Yosys, Icarus Verilog, Python 3 with venv, and the si
 | `make top` | the main job: the whole circuit at 39.06 kHz at the typical corner (`signoff sim signoff/riesine.toml top --corner tt`), printing its figures and plotting sine, cosine and supply current to `build/top_tt.png` |
 | `make test` | the tests: measurement code, the logic testbench on RTL and mapped netlist, and the netlist converter |
 
-`.ci/run` runs the tests, builds everything from source (`make all`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. One top-bench run takes 40 to 50 CPU-minutes, so a CI run takes about as long with the three corners in parallel.
+`.ci/run` runs the tests, builds everything from source (`make all`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. One top-bench run takes more than 50 CPU-minutes (bounded at 90 by the configuration), so a CI run takes about as long with the three corners in parallel.
 
 ## 3. Sign-off
 

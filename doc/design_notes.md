@@ -83,7 +83,7 @@ The top bench now runs KLU with cshunt of 1 fF, a stand-in for the junction and 
 
 ## 18. Top bench run time
 
-A top-bench run of 128 us takes about 40 to 50 CPU-minutes against the 10 minutes planned, so the reading of the power-down current after the first entry was dropped. The bench reads it after entering power-down again from full operation, which is the harder case, and CI runs the three corners in parallel.
+A top-bench run of 128 us takes more than 50 CPU-minutes against the 10 minutes planned (a CI run on a clean clone had not finished a corner after 50), so the reading of the power-down current after the first entry was dropped. The bench reads it after entering power-down again from full operation, which is the harder case, and CI runs the three corners in parallel.
 
 ## 19. Offset of the 889 nS path (attempt 2)
 
