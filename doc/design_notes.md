@@ -94,3 +94,7 @@ Four trials failed on the way. Running fsel 3 on the existing large banks held t
 ## 20. Side effects of the new fsel 3 path
 
 The 20 kHz setting now divides by 8, so its cutoff is 25.3 kHz at tt (28.0 kHz slow, 23.9 kHz fast), and the 200 kHz setting reads 317 kHz at tt (347 kHz slow, 305 kHz fast) in the filter bench. Neither cutoff is a row. The lag budget allows 120 to 600 kHz for the 200 kHz setting, and the biquad alone gives 13.5 to 15.8 degrees of lag at 39 kHz over the three corners.
+
+## 21. Logic bench did not read the simulated netlist
+
+In the first clean-clone CI run signoff refused the logic bench's figure because the command never read `$SIGNOFF_NETLIST`, so nothing tied the Icarus result to the circuit that ngspice simulates. The logic bench now reads that netlist and fails unless its riesine_logic subcircuit equals the one converted from the netlist tested in Icarus (signoff sim of the logic bench, 48 passed).
