@@ -12,7 +12,7 @@ LOGIC    := build/logic
 VENV     := build/venv
 TOP_RUN  := build/signoff/riesine.sim.top/spec/top/tt
 
-.PHONY: all venv test logic logic-test array-check top clean-build
+.PHONY: all venv test logic logic-test logic-limits array-check top clean-build
 
 # ------------------------------------------------------------------------------
 # Everything built from source
@@ -68,16 +68,28 @@ build/array/riesine_array.spice: scripts/gen_array.py
 # ------------------------------------------------------------------------------
 
 logic: $(LOGIC)/riesine_logic.spice
-	@grep -m1 'cells$$' $(LOGIC)/riesine_logic.stat | awk '{print "riesine_logic: " $$1 " cells"}'
+	@grep -c '^X' $(LOGIC)/riesine_logic.spice | awk '{print "riesine_logic: " $$1 " cells"}'
 	@echo "riesine_logic: wrote $(LOGIC)/riesine_logic.v and $(LOGIC)/riesine_logic.spice"
 
 # abc hangs where TMPDIR is long
-$(LOGIC)/riesine_logic.v: rtl/riesine_logic.sv scripts/synth_logic.tcl
+$(LOGIC)/riesine_logic_synth.v: rtl/riesine_logic.sv scripts/synth_logic.tcl
 	@mkdir -p $(LOGIC)
 	LIBERTY=$(LIBERTY) OUTPUT=$@ TMPDIR=/tmp yosys -q -l $(LOGIC)/synth.log -c scripts/synth_logic.tcl
 
+# Abc leaves high-fanout nets such as the divider's step far over the
+# library's slew limit, so the resizer buffers them at three corners.
+$(LOGIC)/riesine_logic.v: $(LOGIC)/riesine_logic_synth.v scripts/repair_logic.tcl scripts/logic_corners.tcl
+	cd $(LOGIC) && INPUT=riesine_logic_synth.v OUTPUT=riesine_logic.v \
+	  openroad -no_splash -exit $(CURDIR)/scripts/repair_logic.tcl > repair.log 2>&1 \
+	  || { tail -20 repair.log; exit 1; }
+	@grep -h 'RSZ-0038\|RSZ-0039' $(LOGIC)/repair.log || true
+
 $(LOGIC)/riesine_logic.spice: $(LOGIC)/riesine_logic.v scripts/verilog_to_spice.py
-	$(PYTHON) scripts/verilog_to_spice.py --cells $(CELLS) --liberty $(LIBERTY) $< $@
+	$(PYTHON) scripts/verilog_to_spice.py --cells $(CELLS) --liberty $(LIBERTY) \
+	  --ports clk,rst,div,sel,sel_n,slope $< $@
+
+logic-limits: $(LOGIC)/riesine_logic.v
+	NETLIST=$(LOGIC)/riesine_logic.v sta -no_splash -exit scripts/check_logic_limits.tcl
 
 logic-test:
 	$(PYTHON) tests/logic/run_logic_tests.py

@@ -306,6 +306,13 @@ class Nets:
         self.parent[self.find(first)] = self.find(second)
 
 
+def reorder_ports(module, order):
+    """Puts the module's ports in the given order, which must name each once."""
+    if sorted(order) != sorted(module.ports):
+        raise ConvertError(f"--ports {','.join(order)} does not name each port of {module.name} once")
+    module.ports = list(order)
+
+
 def convert(module, cell_pins, output_pins, power, ground):
     nets = Nets()
     for lhs, rhs in module.assigns:
@@ -413,6 +420,7 @@ def main(argv=None):
     parser.add_argument("--liberty", help="kit liberty file, lets unused outputs stay open")
     parser.add_argument("--power", default="vddl")
     parser.add_argument("--ground", default="vss")
+    parser.add_argument("--ports", help="comma-separated port order of the subcircuit (default: the module's)")
     parser.add_argument("netlist")
     parser.add_argument("output")
     args = parser.parse_args(argv)
@@ -422,6 +430,8 @@ def main(argv=None):
             module = parse_module(tokenize(handle.read()))
         cell_pins = read_subckt_pins(args.cells)
         output_pins = read_output_pins(args.liberty) if args.liberty else None
+        if args.ports:
+            reorder_ports(module, args.ports.split(","))
         text = convert(module, cell_pins, output_pins, args.power, args.ground)
     except (ConvertError, OSError, ValueError) as error:
         print(f"verilog_to_spice: {args.netlist}: {error}", file=sys.stderr)

@@ -16,7 +16,11 @@ KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref"
 BENCH = os.path.join(ROOT, "tests", "logic", "riesine_logic_tb.sv")
 RTL = os.path.join(ROOT, "rtl", "riesine_logic.sv")
 NETLIST = os.path.join(BUILD, "riesine_logic.v")
-TOOLS = ("make", "yosys", "iverilog", "vvp")
+SYNTHESISED = os.path.join(BUILD, "riesine_logic_synth.v")
+LIMITS = os.path.join(ROOT, "scripts", "check_logic_limits.tcl")
+GARBLED = os.path.join(ROOT, "tests", "cases", "converter_garbled.v")
+TOOLS = ("make", "yosys", "openroad", "sta", "iverilog", "vvp")
+LIMIT_FIGURES = ("max_slew_violations", "max_capacitance_violations", "max_fanout_violations")
 
 
 class Tally:
@@ -62,6 +66,50 @@ def simulate(tally, label, sources, defines):
     tally.read(label, result.stdout)
     if result.returncode != 0:
         tally.fail(f"{label}: vvp exited with {result.returncode}")
+
+
+def limit_violations(label, netlist):
+    """Slew, load and fanout violations that OpenSTA finds, or None when it did not finish."""
+    environment = dict(os.environ, NETLIST=netlist)
+    log = os.path.join(SIM, f"limits_{label}.log")
+    with open(log, "w", encoding="utf-8") as handle:
+        result = subprocess.run(["sta", "-no_splash", "-exit", LIMITS], cwd=ROOT, env=environment,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        handle.write(result.stdout)
+    counts = {}
+    for line in result.stdout.splitlines():
+        match = re.fullmatch(r"(\w+) = (\d+)", line.strip())
+        if match and match.group(1) in LIMIT_FIGURES:
+            counts[match.group(1)] = int(match.group(2))
+    if result.returncode != 0 or "Error" in result.stdout or set(counts) != set(LIMIT_FIGURES):
+        return None
+    return counts
+
+
+def check_limits(tally):
+    """The netlist meets the library's limits, and the check sees a netlist that does not."""
+    counts = limit_violations("mapped", NETLIST)
+    if counts is None:
+        tally.fail("limits: OpenSTA did not report on the mapped netlist, see build/logic/sim/limits_mapped.log")
+    elif any(counts.values()):
+        tally.fail(f"limits: mapped netlist violates the library limits {counts}")
+    else:
+        tally.passed += 1
+        print("limits: PASS mapped netlist within max slew, capacitance and fanout at tt, ss and ff")
+
+    # abc's netlist before the resizer drives the divider's step from one nor4_1
+    counts = limit_violations("synthesised", SYNTHESISED)
+    if counts is not None and counts["max_slew_violations"] > 0:
+        tally.passed += 1
+        print(f"limits: PASS netlist before buffering reported ({counts['max_slew_violations']} slew violations)")
+    else:
+        tally.fail(f"limits: netlist before buffering not reported as violating ({counts})")
+
+    if limit_violations("garbled", GARBLED) is None:
+        tally.passed += 1
+        print("limits: PASS garbled netlist refused")
+    else:
+        tally.fail("limits: garbled netlist gave a result")
 
 
 def subckt_lines(path, name):
@@ -124,6 +172,9 @@ def main():
                      [BENCH, os.path.join(kit, "primitives.v"),
                       os.path.join(kit, "sky130_fd_sc_hd.v"), NETLIST],
                      ["-DFUNCTIONAL", "-DUNIT_DELAY=#1"])
+
+        if built.returncode == 0:
+            check_limits(tally)
 
         converter = subprocess.run([sys.executable, os.path.join(ROOT, "tests", "logic", "test_converter.py")],
                                    cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)

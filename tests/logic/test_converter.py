@@ -17,8 +17,8 @@ LIBERTY = os.path.join(KIT, "lib", "sky130_fd_sc_hd__tt_025C_1v80.lib")
 SCRATCH = os.path.join(ROOT, "build", "logic", "converter")
 
 
-def run(case, output):
-    command = [sys.executable, CONVERTER, "--cells", CELLS, "--liberty", LIBERTY,
+def run(case, output, *options):
+    command = [sys.executable, CONVERTER, "--cells", CELLS, "--liberty", LIBERTY, *options,
                os.path.join(CASES, case), output]
     return subprocess.run(command, capture_output=True, text=True)
 
@@ -49,6 +49,22 @@ def main():
             produced = handle.read()
     report(result.returncode == 0 and produced == expected,
            "converter known answer", result.stderr.strip())
+
+    # Port order given on the command line
+    output = os.path.join(SCRATCH, "small_ports.spice")
+    result = run("converter_small.v", output, "--ports", "q_n,q,d,rst_n,clk")
+    header = ""
+    if os.path.exists(output):
+        with open(output, encoding="utf-8") as handle:
+            header = [line for line in handle if line.startswith(".subckt")][0]
+    report(result.returncode == 0 and header.split() == [".subckt", "small_ring", "vddl", "vss", "qn",
+                                                           "q0", "q1", "d0", "d1", "rstn", "clk"],
+           "converter port order", header.strip() or result.stderr.strip())
+    for order in ("q_n,q,d,clk", "q_n,q,d,rst_n,clk,clk", "q_n,q,d,rst_n,clock"):
+        output = os.path.join(SCRATCH, "small_bad_ports.spice")
+        result = run("converter_small.v", output, "--ports", order)
+        report(result.returncode != 0 and not os.path.exists(output),
+               f"converter rejects port order {order}", f"exit {result.returncode}")
 
     # Rejected inputs
     for case in ("converter_garbled.v", "converter_constant.v"):
