@@ -98,3 +98,7 @@ The 20 kHz setting now divides by 8, so its cutoff is 25.3 kHz at tt (28.0 kHz s
 ## 21. Logic bench did not read the simulated netlist
 
 In the first clean-clone CI run signoff refused the logic bench's figure because the command never read `$SIGNOFF_NETLIST`, so nothing tied the Icarus result to the circuit that ngspice simulates. The logic bench now reads that netlist and fails unless its riesine_logic subcircuit equals the one converted from the netlist tested in Icarus (signoff sim of the logic bench, 48 passed).
+
+## 22. Mapped logic over the library's slew limit
+
+Abc drove the divider's `step` from one nor4_1 into 42 inputs (3.55 ns slew at tt and 7.97 ns with the ss, -40 C Liberty, against 1.5 ns, and 0.09 pF against 0.04 pF) and the reset from one clkinv_1 into 56 pins. The resizer in `abc -D` did not buffer either net, and OpenROAD's `repair_design` after placement-free sizing only resized two cells. `repair_design -pre_placement` at the typical, slow and fast Liberty corners inserts 30 buffers on 99 nets (265 cells became 295), and `make logic-limits` and the logic tests then read no max slew, capacitance or fanout violation at any of the three corners (OpenSTA, `scripts/check_logic_limits.tcl`). The library sets no fanout limit, so the design carries its own of 16. The logic tests also check that the netlist before the resizer is reported with violations (100 slew violations) and that a garbled netlist is refused.
