@@ -12,7 +12,7 @@ LOGIC    := build/logic
 VENV     := build/venv
 TOP_RUN  := build/signoff/riesine.sim.top/spec/top/tt
 
-.PHONY: all venv test logic logic-test logic-limits array-check top clean-build
+.PHONY: all venv test logic logic-test logic-limits array-check top clean-build logic-qualify
 
 # ------------------------------------------------------------------------------
 # Everything built from source
@@ -93,3 +93,20 @@ logic-limits: $(LOGIC)/riesine_logic.v
 
 logic-test:
 	$(PYTHON) tests/logic/run_logic_tests.py
+
+# ------------------------------------------------------------------------------
+# Logic alone against the RTL at every clock, outside CI
+# ------------------------------------------------------------------------------
+# A corner takes more than an hour of CPU, so run this with make -j3. Each
+# corner gets its own folder, because signoff locks a folder while it runs.
+
+QUALIFY := tt slow fast
+
+.PHONY: $(QUALIFY:%=logic-qualify-%)
+
+logic-qualify: $(QUALIFY:%=logic-qualify-%)
+
+$(QUALIFY:%=logic-qualify-%): logic-qualify-%: logic
+	signoff sim benches/logic_alone.toml logic_alone --corner $* -j 1 --out build/signoff/logic_alone.$*
+	grep -qx 'token_errors = 0' build/signoff/logic_alone.$*/spec/logic_alone/$*/post.log
+	grep -qx 'count_errors = 0' build/signoff/logic_alone.$*/spec/logic_alone/$*/post.log

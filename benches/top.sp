@@ -10,20 +10,28 @@ riesine top bench
 .include ../spice/riesine_bias.spice
 .include ../spice/riesine_buffer.spice
 .include ../build/logic/riesine_logic.spice
+.include bench_clock.spice
 
 * ------------------------------------------------------------------------------
 * Sequence
 * ------------------------------------------------------------------------------
-* Start in power-down from a dead logic rail and release at once. The first
-* period ends about 39 us after release and two more give the settled figures.
-* Power-down is then entered again from full operation, with every gate
-* charged, and the current is read 30 us on. A reading after the first entry
-* is not taken, because 30 us more of the logic costs about 18 CPU-minutes.
-.param t_release = 2u
-.param t_reenter = 96u
-.param t_stop    = 128u
+* Every corner starts in power-down from a dead logic rail. The first output
+* period ends 39.0 us after release and the second 64.6 us after it, and the
+* run stops once both are complete. The power-down current is a row at the
+* fast corner alone (identified here by its 1.98 V supply), so only that run
+* holds pd for 32 us before release, and after the two periods enters
+* power-down again for 32 us with every gate charged. It reads the supply over
+* the last 2 us of each power-down.
+.param fast_run  = {vdd > 1.9 ? 1 : 0}
+.param t_pd      = {fast_run ? 32u : 2u}
+.param t_active  = 68u
+.param t_reenter = {t_pd + t_active}
+.param t_stop    = {fast_run ? t_reenter + 32u : t_reenter}
 .param t_edge    = 1n
-.csparam supply = {vdd}
+.csparam supply   = {vdd}
+.csparam fast_run = {fast_run}
+.csparam t_pd     = {t_pd}
+.csparam t_stop   = {t_stop}
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -41,9 +49,10 @@ vmid   mid 0 0.9
 * ------------------------------------------------------------------------------
 * Clock and digital inputs through kit cells
 * ------------------------------------------------------------------------------
-vclk  clk_src 0 pulse(0 {vdd} 50n {t_edge} {t_edge} {100n - t_edge} 200n)
-vpd   pd_src  0 pwl(0 {vdd} {t_release} {vdd} {t_release + t_edge} 0
-+                   {t_reenter} 0 {t_reenter + t_edge} {vdd})
+* Dense time points only while the logic runs, from release to re-entry
+xclksrc clk_src bench_clock vhigh={vdd} t_on={t_pd} ticks={floor(t_active / 200n)}
+vpd   pd_src  0 pwl(0 {vdd} {t_pd} {vdd} {t_pd + t_edge} 0
++                   {t_reenter} 0 {t_reenter + t_edge} {vdd * fast_run})
 vlow  low  0 0
 vhigh high 0 {vdd}
 xclkbuf clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4
@@ -64,34 +73,54 @@ cload sine mid 100p
 xcosload cosine 0 0 vbench vbench cosine_b sky130_fd_sc_hd__inv_1
 
 .ic v(xdut.vddl)=0
-
-* The kit cells' transistors carry no junction areas, so internal latch
-* nodes of the flip-flops hold almost no charge, and with long time steps
-* Newton settles some latches into the wrong state (the divider lost counts
-* and the ring stalled, with any solver). cshunt puts 1 fF from every node to
-* ground as a stand-in for the missing junction and wiring capacitance, and
-* trtol is tightened from 7 to 3. KLU then runs the logic alone at about
-* 15 to 19 CPU-seconds per simulated microsecond.
-.option klu cshunt=1e-15 trtol=3
+.option klu
 
 .control
 set num_threads=1
-save v(vdd) v(pd) v(sine) v(cosine) v(xdut.dac) v(xdut.vddl) i(vdd)
-tran 10n 128u 0 100n
+save v(vdd) v(pd) v(clk) v(sine) v(cosine) v(xdut.dac) v(xdut.vddl) v(xdut.hold)
++ v(xdut.slope) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3) v(xdut.sel4)
++ v(xdut.sel5) v(xdut.sel6) v(xdut.sel7) v(xdut.sel8) v(xdut.sel9) v(xdut.sel10)
++ v(xdut.sel11) v(xdut.sel12) v(xdut.sel13) v(xdut.sel14) v(xdut.sel15) v(xdut.sel16)
++ v(xdut.sel17) v(xdut.sel18) v(xdut.sel19) v(xdut.sel20) v(xdut.sel21) v(xdut.sel22)
++ v(xdut.sel23) v(xdut.sel24) v(xdut.sel25) v(xdut.sel26) v(xdut.sel27) v(xdut.sel28)
++ v(xdut.sel29) v(xdut.sel30) v(xdut.sel31) v(xdut.sel32) i(vdd)
+tran 10n $&t_stop 0 100n
+rusage time totiter accept
 
 * supply figures
-meas tran ipd_reentry_ua avg i(vdd) from=126u to=128u
-meas tran iactive avg i(vdd) from=40.8u to=92u
-let ipd_reentry_ua = -1e6 * ipd_reentry_ua
+let t_first   = t_pd + 39u
+let t_second  = t_pd + 64.6u
+meas tran iactive avg i(vdd) from=$&t_first to=$&t_second
 let power_uw = -1e6 * iactive * supply
-echo "ipd_reentry_ua = $&ipd_reentry_ua"
-echo "$&ipd_reentry_ua" > top_supply.txt
 echo "power_uw = $&power_uw"
+if fast_run > 0
+  let t_from = t_pd - 2u
+  meas tran ipd_first avg i(vdd) from=$&t_from to=$&t_pd
+  let t_from = t_stop - 2u
+  meas tran ipd_reentry avg i(vdd) from=$&t_from to=$&t_stop
+  let ipd_first_ua   = -1e6 * ipd_first
+  let ipd_reentry_ua = -1e6 * ipd_reentry
+  echo "ipd_first_ua = $&ipd_first_ua"
+  echo "ipd_reentry_ua = $&ipd_reentry_ua"
+  echo "$&ipd_first_ua $&ipd_reentry_ua" > top_supply.txt
+end
 
 * waveforms for the post script
-linearize v(vdd) v(pd) v(sine) v(cosine) v(xdut.dac) v(xdut.vddl) vdd#branch
+linearize v(vdd) v(pd) v(clk) v(sine) v(cosine) v(xdut.dac) v(xdut.vddl)
++ v(xdut.hold) v(xdut.slope) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
++ v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.sel7) v(xdut.sel8) v(xdut.sel9)
++ v(xdut.sel10) v(xdut.sel11) v(xdut.sel12) v(xdut.sel13) v(xdut.sel14) v(xdut.sel15)
++ v(xdut.sel16) v(xdut.sel17) v(xdut.sel18) v(xdut.sel19) v(xdut.sel20) v(xdut.sel21)
++ v(xdut.sel22) v(xdut.sel23) v(xdut.sel24) v(xdut.sel25) v(xdut.sel26) v(xdut.sel27)
++ v(xdut.sel28) v(xdut.sel29) v(xdut.sel30) v(xdut.sel31) v(xdut.sel32) vdd#branch
 set wr_singlescale
 set wr_vecnames
-wrdata top_wave.txt v(vdd) v(pd) v(sine) v(cosine) v(xdut.dac) v(xdut.vddl) vdd#branch
+wrdata top_wave.txt v(vdd) v(pd) v(clk) v(sine) v(cosine) v(xdut.dac) v(xdut.vddl)
++ v(xdut.hold) v(xdut.slope) v(xdut.sel0) v(xdut.sel1) v(xdut.sel2) v(xdut.sel3)
++ v(xdut.sel4) v(xdut.sel5) v(xdut.sel6) v(xdut.sel7) v(xdut.sel8) v(xdut.sel9)
++ v(xdut.sel10) v(xdut.sel11) v(xdut.sel12) v(xdut.sel13) v(xdut.sel14) v(xdut.sel15)
++ v(xdut.sel16) v(xdut.sel17) v(xdut.sel18) v(xdut.sel19) v(xdut.sel20) v(xdut.sel21)
++ v(xdut.sel22) v(xdut.sel23) v(xdut.sel24) v(xdut.sel25) v(xdut.sel26) v(xdut.sel27)
++ v(xdut.sel28) v(xdut.sel29) v(xdut.sel30) v(xdut.sel31) v(xdut.sel32) vdd#branch
 .endc
 .end

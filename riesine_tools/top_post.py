@@ -3,49 +3,25 @@
 # ==============================================================================
 """Usage: python3 -m riesine_tools.top_post [RUN_FOLDER]
 
-Reads top_wave.txt and top_supply.txt, which benches/top.sp writes, from the
-run folder (default: $SIGNOFF_DIR, else the current folder) and prints
-freq_khz, vpp_mv, lag_deg, wake_us and ipd_ua.
+Reads top_wave.txt, and top_supply.txt where the run read the power-down
+current, which benches/top.sp writes in the run folder (default: $SIGNOFF_DIR,
+else the current folder), and prints freq_khz, vpp_mv, lag_deg, wake_us,
+token_errors and ipd_ua.
 """
 
 import os
 import sys
+import tempfile
 
 import numpy as np
 
-from riesine_tools import measure
+from riesine_tools import measure, token
 
-COLUMNS = ("time", "v(vdd)", "v(pd)", "v(sine)", "v(cosine)")
+SELECT = {name: f"v(xdut.{name})" for name in token.TOKEN_LINES}
+COLUMNS = ("time", "v(vdd)", "v(pd)", "v(clk)", "v(sine)", "v(cosine)", "v(xdut.vddl)",
+           "v(xdut.hold)", *SELECT.values())
 SETTLED_PERIODS = 2
-
-
-def read_waveforms(path):
-    """Columns of an ngspice wrdata file with one time scale and names."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        if not header:
-            raise measure.MeasureError(f"{path} is empty")
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise measure.MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise measure.MeasureError(f"{path}:{number}: not a number") from None
-    if not rows:
-        raise measure.MeasureError(f"{path} has no data")
-    data = np.array(rows)
-    names = [name.lower() for name in header]
-    waves = {}
-    for column in COLUMNS:
-        if column not in names:
-            raise measure.MeasureError(f"{path} has no column {column}")
-        waves[column] = data[:, names.index(column)]
-    return waves
+LISTED = 5
 
 
 def read_supply(path):
@@ -61,7 +37,7 @@ def read_supply(path):
 
 
 def figures(waves):
-    """The top bench's figures from its waveforms."""
+    """The top bench's analog figures from its waveforms."""
     time = waves["time"]
     sine = waves["v(sine)"]
     cosine = waves["v(cosine)"]
@@ -81,22 +57,35 @@ def figures(waves):
     }
 
 
+def token_figures(waves, scratch):
+    """Clocks at which the select lines or the slope differ from the RTL, and a listing."""
+    vdd = float(np.median(waves["v(vdd)"]))
+    lines = {name: waves[column] for name, column in SELECT.items()}
+    errors, edges, listed = token.compare(waves["time"], waves["v(clk)"], waves["v(xdut.hold)"],
+                                          lines, vdd, scratch, rail=waves["v(xdut.vddl)"])
+    return {"token_errors": errors, "clocks": edges.size}, listed[:LISTED]
+
+
 def main(argv):
     if len(argv) > 2:
         sys.stderr.write(__doc__)
         return 2
-    if len(argv) == 2:
-        folder = argv[1]
-    else:
-        folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ".")
+    supply = os.path.join(folder, "top_supply.txt")
     try:
-        results = figures(read_waveforms(os.path.join(folder, "top_wave.txt")))
-        results["ipd_ua"] = measure.largest(read_supply(os.path.join(folder, "top_supply.txt")))
+        waves = token.read_waveforms(os.path.join(folder, "top_wave.txt"), COLUMNS)
+        with tempfile.TemporaryDirectory(dir=folder, prefix="reference_") as scratch:
+            results, listed = token_figures(waves, scratch)
+        results.update(figures(waves))
+        if os.path.exists(supply):
+            results["ipd_ua"] = measure.largest(read_supply(supply))
     except (OSError, measure.MeasureError) as error:
         sys.stderr.write(f"top_post: {error}\n")
         return 1
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
+    for line in listed:
+        print(f"token: {line}")
     return 0
 
 

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from riesine_tools import measure, top_post
+from riesine_tools import measure, token, top_post
 
 VDD = 1.8
 FREQ = 39062.5
@@ -145,26 +145,63 @@ def test_largest_rejects_empty_and_nan():
 # Post script on files
 # ------------------------------------------------------------------------------
 
-def write_run(folder, lag=20.0, supply="2.5\n"):
-    release = 2e-6
+RELEASE = 2e-6
+REENTRY = 96e-6
+HOLD_EDGE = 13          # third clock edge after pd falls
+
+
+def ring_rows(folder, clocks):
+    """The RTL's select lines and slope for the clocks after release."""
+    return token.reference(str(folder), clocks)
+
+
+def write_run(folder, rows, lag=20.0, supply="2.5\n"):
     time = np.arange(0, 128e-6, 10e-9)
-    after = np.clip(time - release, 0, None)
+    after = np.clip(time - RELEASE, 0, None)
     phase = 2 * math.pi * FREQ * after
-    active = (time > release) & (time < 96e-6)
+    active = (time > RELEASE) & (time < REENTRY)
     sine = np.where(active, 0.9 + 0.1 * np.sin(phase - math.radians(lag)), 0.9)
     cosine = np.where(active & (np.cos(phase) > 0), VDD, 0.0)
     pd = np.where(active, 0.0, VDD)
+
+    # clock edges at 50 ns + k 200 ns, lines move 3 ns after an edge
+    cycle = np.floor((time - 50e-9) / 200e-9)
+    clock = np.where((time - 50e-9) % 200e-9 < 100e-9, VDD, 0.0)
+    clock[time < 50e-9] = 0.0
+    moved = (time - 50e-9) % 200e-9 >= 3e-9
+    row = (cycle - HOLD_EDGE - 1 + moved).astype(int)
+    hold = np.where((row < 0) | (time >= REENTRY), VDD, 0.0)
+    clocks = len(rows["slope"])
+    columns = {"time": time, "v(vdd)": np.full_like(time, VDD), "v(pd)": pd, "v(clk)": clock,
+               "v(sine)": sine, "v(cosine)": cosine, "v(xdut.vddl)": np.full_like(time, VDD),
+               "v(xdut.hold)": hold}
+    for name in token.TOKEN_LINES:
+        start = 1 if name in ("sel16", "slope") else 0
+        levels = np.concatenate(([start], rows[name][:clocks]))
+        columns[f"v(xdut.{name})"] = VDD * levels[np.clip(row, 0, clocks)]
     with open(folder / "top_wave.txt", "w") as handle:
-        handle.write("time v(vdd) v(pd) v(sine) v(cosine) v(xdut.dac)\n")
-        for row in zip(time, np.full_like(time, VDD), pd, sine, cosine, sine):
-            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
-    (folder / "top_supply.txt").write_text(supply)
+        handle.write(" ".join(columns) + "\n")
+        for values in zip(*columns.values()):
+            handle.write(" ".join(f"{value:.9e}" for value in values) + "\n")
+    if supply is not None:
+        (folder / "top_supply.txt").write_text(supply)
 
 
-def test_post_script_figures(tmp_path, capsys):
-    write_run(tmp_path, lag=20.0)
+@pytest.fixture(scope="module")
+def rows(tmp_path_factory):
+    return ring_rows(tmp_path_factory.mktemp("reference"), 500)
+
+
+def printed_figures(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
+def test_post_script_figures(tmp_path, capsys, rows):
+    write_run(tmp_path, rows, lag=20.0)
     assert top_post.main(["top_post", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = printed_figures(capsys.readouterr().out)
+    assert int(printed["token_errors"]) == 0
+    assert int(printed["clocks"]) == 466
     assert float(printed["freq_khz"]) == pytest.approx(39.0625, rel=1e-4)
     assert float(printed["vpp_mv"]) == pytest.approx(200, rel=2e-3)
     assert float(printed["lag_deg"]) == pytest.approx(20, abs=0.3)
@@ -172,11 +209,11 @@ def test_post_script_figures(tmp_path, capsys):
     assert float(printed["wake_us"]) < 2 * PERIOD * 1e6 + 1
 
 
-def test_post_script_takes_largest_current(tmp_path, capsys):
-    write_run(tmp_path, supply="4.0 0.5\n")
+def test_post_script_takes_largest_current(tmp_path, capsys, rows):
+    write_run(tmp_path, rows, supply="4.0 0.5\n")
     assert top_post.main(["top_post", str(tmp_path)]) == 0
     assert "ipd_ua = 4\n" in capsys.readouterr().out
-    write_run(tmp_path, supply="0.5 4.0\n")
+    write_run(tmp_path, rows, supply="0.5 4.0\n")
     assert top_post.main(["top_post", str(tmp_path)]) == 0
     assert "ipd_ua = 4\n" in capsys.readouterr().out
 
@@ -195,12 +232,36 @@ def test_post_script_fails_on_missing_file(tmp_path):
     assert top_post.main(["top_post", str(tmp_path)]) == 1
 
 
-def test_post_script_fails_on_garbled_file(tmp_path):
-    write_run(tmp_path)
+def test_post_script_without_power_down_reading(tmp_path, capsys, rows):
+    write_run(tmp_path, rows, supply=None)
+    assert top_post.main(["top_post", str(tmp_path)]) == 0
+    assert "ipd_ua" not in capsys.readouterr().out
+
+
+def test_post_script_counts_token_errors(tmp_path, capsys, rows):
+    wrong = {name: values.copy() for name, values in rows.items()}
+    wrong["sel3"][200] = 1
+    wrong["slope"][300] = 1 - wrong["slope"][300]
+    write_run(tmp_path, wrong)
+    assert top_post.main(["top_post", str(tmp_path)]) == 0
+    output = capsys.readouterr().out
+    assert int(printed_figures(output)["token_errors"]) == 2
+    assert "token: clock 201 " in output
+
+
+def test_post_script_fails_without_select_line(tmp_path, rows):
+    write_run(tmp_path, rows)
+    text = (tmp_path / "top_wave.txt").read_text().replace("v(xdut.sel7)", "v(xdut.spare)")
+    (tmp_path / "top_wave.txt").write_text(text)
+    assert top_post.main(["top_post", str(tmp_path)]) == 1
+
+
+def test_post_script_fails_on_garbled_file(tmp_path, rows):
+    write_run(tmp_path, rows)
     (tmp_path / "top_wave.txt").write_text("time v(vdd)\n0 1.8 7\n")
     assert top_post.main(["top_post", str(tmp_path)]) == 1
 
 
-def test_post_script_fails_on_garbled_supply(tmp_path):
-    write_run(tmp_path, supply="many\n")
+def test_post_script_fails_on_garbled_supply(tmp_path, rows):
+    write_run(tmp_path, rows, supply="many\n")
     assert top_post.main(["top_post", str(tmp_path)]) == 1

@@ -102,3 +102,20 @@ In the first clean-clone CI run signoff refused the logic bench's figure because
 ## 22. Mapped logic over the library's slew limit
 
 Abc drove the divider's `step` from one nor4_1 into 42 inputs (3.55 ns slew at tt and 7.97 ns with the ss, -40 C Liberty, against 1.5 ns, and 0.09 pF against 0.04 pF) and the reset from one clkinv_1 into 56 pins. The resizer in `abc -D` did not buffer either net, and OpenROAD's `repair_design` after placement-free sizing only resized two cells. `repair_design -pre_placement` at the typical, slow and fast Liberty corners inserts 30 buffers on 99 nets (265 cells became 295), and `make logic-limits` and the logic tests then read no max slew, capacitance or fanout violation at any of the three corners (OpenSTA, `scripts/check_logic_limits.tcl`). The library sets no fanout limit, so the design carries its own of 16. The logic tests also check that the netlist before the resizer is reported with violations (100 slew violations) and that a garbled netlist is refused.
+
+
+## 23. Logic-alone qualification bench
+
+`benches/logic_alone.sp` runs the mapped logic as the macro holds it: on the switched rail behind the 5 um hvt header with 5 x 1.82 pF of MIM decoupling, reset by the three release flip-flops on `vdd`, with the cosine clamp, the array with its string on the select lines and the floorplan wire loads. The clock is `benches/bench_clock.spice` through a clkbuf_4, `div` is 0 through buf_1 cells, and pd is released after 2 us from a dead logic rail. The run lasts 94 us, so the logic runs about 91 us (457 clocks) after release.
+
+`riesine_tools/logic_alone_post.py` reads each of the 33 select lines, the slope and the 14 count bits 100 ns after every rising clock edge that follows the release of `hold`, and compares them with the RTL, which Icarus Verilog runs through `riesine_tools/ring_reference.sv` for the same number of clocks. A level between 20 % and 80 % of `vddl` at the sample counts as an error for that clock. `token_errors` counts the clocks at which any select line or the slope differs, and `count_errors` those at which any count bit does. `rail_dip_mv` is the largest fall of `vddl` within 20 ns after a rising edge, taken from its level 1 ns before the edge. The first five differing clocks are listed in `post.log`.
+
+The bench is run at each corner outside CI, because one corner takes more than an hour of CPU:
+
+    signoff sim benches/logic_alone.toml logic_alone --corner CORNER -j 1 --out build/signoff/logic_alone.CORNER
+
+The runs so far are listed below. CPU time is ngspice's analysis time, with five to eight runs sharing the 8 cores.
+
+| Corner | Run | token_errors | count_errors | Rail dip (mV) | CPU s | CPU s per us |
+|---|---|---|---|---|---|---|
+| tt | 18 us (77 clocks), `t_run` set to 16 us | 0 | 0 | 73.8 | 913 | 50.7 |
