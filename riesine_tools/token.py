@@ -64,6 +64,7 @@ def reference(folder, clocks, div=0, rtl=RTL):
         raise MeasureError("the reference needs at least one clock")
     if not 0 <= div <= 15:
         raise MeasureError(f"div {div} is not a 4-bit code")
+    folder = os.path.abspath(folder)
     image = os.path.join(folder, "ring_reference.vvp")
     _run(["iverilog", "-g2012", "-o", image,
           f"-Pring_reference.CLOCKS={clocks}", f"-Pring_reference.DIV={div}",

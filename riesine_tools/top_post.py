@@ -20,7 +20,7 @@ from riesine_tools import measure, token
 SELECT = {name: f"v(xdut.{name})" for name in token.TOKEN_LINES}
 COLUMNS = ("time", "v(vdd)", "v(pd)", "v(clk)", "v(sine)", "v(cosine)", "v(xdut.vddl)",
            "v(xdut.hold)", *SELECT.values())
-SETTLED_PERIODS = 2
+SETTLED_PERIODS = 1
 LISTED = 5
 
 

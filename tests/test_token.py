@@ -291,3 +291,10 @@ def test_missing_column_is_refused(tmp_path):
         token.read_waveforms(path, ("time", "v(hold)"))
     with pytest.raises(MeasureError):
         token.read_waveforms(tmp_path / "absent.txt", ("time",))
+
+
+def test_reference_in_a_relative_folder(tmp_path, monkeypatch, expected):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "relative").mkdir()
+    rows = token.reference("relative", 70)
+    assert all((rows[name] == expected[name][:70]).all() for name in NAMES)
