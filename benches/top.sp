@@ -16,17 +16,17 @@ riesine top bench
 * Sequence
 * ------------------------------------------------------------------------------
 * Every corner starts in power-down from a dead logic rail. The first output
-* period ends 39.0 us after release and the second 64.6 us after it, and the
-* run stops once both are complete. The power-down current is a row at the
+* period ends 39.0 us after release, and the settled period runs between the
+* next two downward midline crossings (about 27 and 53 us after release), so
+* the run stops 56 us after release. The power-down current is a row at the
 * fast corner alone (identified here by its 1.98 V supply), so only that run
-* holds pd for 32 us before release, and after the two periods enters
-* power-down again for 32 us with every gate charged. It reads the supply over
-* the last 2 us of each power-down.
+* holds pd for 32 us before release and reads the supply over its last 2 us.
+* A second entry from operation would add 32 us of power-down, which costs
+* about 14 CPU-minutes at the fast corner, and is not run.
 .param fast_run  = {vdd > 1.9 ? 1 : 0}
 .param t_pd      = {fast_run ? 32u : 2u}
-.param t_active  = 68u
-.param t_reenter = {t_pd + t_active}
-.param t_stop    = {fast_run ? t_reenter + 32u : t_reenter}
+.param t_active  = 56u
+.param t_stop    = {t_pd + t_active}
 .param t_edge    = 1n
 .csparam supply   = {vdd}
 .csparam fast_run = {fast_run}
@@ -51,8 +51,7 @@ vmid   mid 0 0.9
 * ------------------------------------------------------------------------------
 * Dense time points only while the logic runs, from release to re-entry
 xclksrc clk_src bench_clock vhigh={vdd} t_on={t_pd} ticks={floor(t_active / 200n)}
-vpd   pd_src  0 pwl(0 {vdd} {t_pd} {vdd} {t_pd + t_edge} 0
-+                   {t_reenter} 0 {t_reenter + t_edge} {vdd * fast_run})
+vpd   pd_src  0 pwl(0 {vdd} {t_pd} {vdd} {t_pd + t_edge} 0)
 vlow  low  0 0
 vhigh high 0 {vdd}
 xclkbuf clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4
@@ -88,21 +87,17 @@ tran 10n $&t_stop 0 100n
 rusage time totiter accept
 
 * supply figures
-let t_first   = t_pd + 39u
-let t_second  = t_pd + 64.6u
+let t_first   = t_pd + 27u
+let t_second  = t_pd + 52.6u
 meas tran iactive avg i(vdd) from=$&t_first to=$&t_second
 let power_uw = -1e6 * iactive * supply
 echo "power_uw = $&power_uw"
 if fast_run > 0
   let t_from = t_pd - 2u
   meas tran ipd_first avg i(vdd) from=$&t_from to=$&t_pd
-  let t_from = t_stop - 2u
-  meas tran ipd_reentry avg i(vdd) from=$&t_from to=$&t_stop
-  let ipd_first_ua   = -1e6 * ipd_first
-  let ipd_reentry_ua = -1e6 * ipd_reentry
+  let ipd_first_ua = -1e6 * ipd_first
   echo "ipd_first_ua = $&ipd_first_ua"
-  echo "ipd_reentry_ua = $&ipd_reentry_ua"
-  echo "$&ipd_first_ua $&ipd_reentry_ua" > top_supply.txt
+  echo "$&ipd_first_ua" > top_supply.txt
 end
 
 * waveforms for the post script

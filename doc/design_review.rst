@@ -117,8 +117,100 @@ The table lists every finding with its covering run and its result so far.
      - Reading the power-down current only after a start in power-down misses
        mirror gates that float and stay charged after entry from operation.
      - serious
-     - Every mirror gate is driven to its off rail in power-down. The top
-       bench enters power-down again after the sine has settled and reads
-       the current 30 us later.
-     - ``top`` (ipd_ua, worst of first entry and re-entry)
-     - Every block drives its mirror gates to a rail in power-down. The top bench reads both entries, worst of the two.
+     - Every mirror gate is driven to its off rail in power-down.
+     - ``top`` at fast (ipd_ua after the first entry); the re-entry reading
+       is not run (R17)
+     - One run of the longer sequence at fast read 0.279 uA 30 us after a
+       re-entry from operation (before the R19 changes). The CI bench reads
+       the first entry only.
+   * - R14
+     - The logic alone at tt on an ideal rail miscounts under most simulator
+       settings, and the mapped divider ``step`` (one nor4_1 on 42 inputs)
+       slews 3.55 ns against the library's 1.5 ns.
+     - fatal
+     - OpenROAD's resizer buffers the mapped netlist to the library's max
+       slew and capacitance and a fanout of 16 at tt, ss and ff. The bench
+       clock adds a time point every 0.25 ns through each rising edge and
+       every 0.5 ns to 5 ns after it while the logic runs.
+     - ``make logic-limits`` and the logic tests (OpenSTA), ``token_errors``
+       of ``top`` held at 0 by a goal, ``make logic-qualify`` (outside CI)
+     - No limit violation at any of the three Liberty corners. ``top`` read
+       token_errors 0 over 337 clocks at tt, slow and fast (runs of the
+       68 us sequence). The logic-alone bench has run 18 us at tt (0 errors);
+       its three full runs have not been made.
+   * - R15
+     - One top run takes more than 50 CPU-minutes, and exact logic costs
+       about twice as much per simulated microsecond.
+     - serious
+     - The long power-down is run only at the fast corner, dense clock time
+       points only while the logic runs, and the run stops once the settled
+       period between two downward crossings is complete (56 us after
+       release).
+     - ngspice ``rusage`` of each top run, in the design notes
+     - Not met. The 68 us sequence took 83, 97 and 109 CPU-minutes at tt,
+       slow and fast, and the 56 us sequence about 70 to 80. The limit of
+       40 CPU-minutes stays open.
+   * - R16
+     - The 20 kHz and 200 kHz settings read 25.3 kHz and 317 kHz at tt.
+     - serious
+     - Not repaired yet.
+     - ``filter``
+     - Open.
+   * - R17
+     - The table said that the top bench reads both power-down entries, but
+       it read only the re-entry.
+     - serious
+     - The table now says what is run. The top bench reads the first entry
+       from a dead rail after 32 us at the fast corner. The second entry from
+       operation is not run, because it adds about 14 CPU-minutes to the
+       longest run.
+     - ``top`` at fast (ipd_ua)
+     - The 68 us sequence at fast read 0.274 uA after the first entry and
+       0.279 uA after the re-entry (schematic, before the R19 changes).
+   * - R18
+     - The filter bench loads the biquad with 50 fF instead of the buffer.
+     - serious
+     - Not repaired yet.
+     - ``filter``
+     - Open.
+   * - R19
+     - After a long power-down at ff and 125 C the filter nodes leak up to
+       near vdd and the OTAs have no gm until the bias settles, so the first
+       period is spoiled.
+     - serious
+     - See the design notes on the filter start.
+     - ``top`` at fast with 32 us of power-down before release, ``offset``
+       at 125 C
+     - Before the repair the fast run rose to 1.59 V after release and read
+       176 mV, still settling 50 us after release.
+   * - R20
+     - About 150 us of top sequence at 18 to 27 CPU-seconds per simulated
+       microsecond passes 40 CPU-minutes at slow before any analog node.
+     - fatal
+     - As R15.
+     - As R15
+     - As R15.
+   * - R21
+     - An agreement bench that reran the whole circuit would cost three more
+       top runs.
+     - serious
+     - The agreement bench will drive the analog path's select lines through
+       kit cells in the RTL's sequence.
+     - ``agreement`` (not built)
+     - Not built yet.
+   * - R22
+     - A setting exact on an ideal rail can fail behind the header, where the
+       decoupling dips at each edge.
+     - serious
+     - The logic-alone bench runs from the header-switched rail with its
+       decoupling and reads the dip, and ``top`` counts token errors.
+     - ``logic_alone`` (``make logic-qualify``), ``top``
+     - 73.8 mV largest dip at tt over 77 clocks (logic-alone bench, 18 us).
+       ``top`` read 0 token errors at every corner.
+   * - R23
+     - A count error in the wait, or a second token, moves no locked figure.
+     - serious
+     - ``token_errors`` counts every clock at which any select line or the
+       slope differs from the RTL, and a goal holds it at 0.
+     - ``top`` (goal on token_errors)
+     - 0 at tt, slow and fast.

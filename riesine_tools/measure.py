@@ -66,8 +66,8 @@ def reentry_time(time, pd, vdd, after):
     return float(edges[0])
 
 
-def periods(time, sine, start, stop, level=None):
-    """Upward crossings of the midline between start and stop.
+def periods(time, sine, start, stop, level=None, direction=1):
+    """Crossings of the midline between start and stop, upward unless direction is -1.
 
     The midline is the mean of the sine over the window unless given.
     """
@@ -77,13 +77,13 @@ def periods(time, sine, start, stop, level=None):
         raise MeasureError("window holds too few samples")
     if level is None:
         level = float(np.mean(sine[window]))
-    edges = crossings(time[window], sine[window], level, 1)
+    edges = crossings(time[window], sine[window], level, direction)
     return edges, level
 
 
-def last_periods(time, sine, start, stop, count):
-    """The last count whole periods before stop, as crossing times."""
-    edges, level = periods(time, sine, start, stop)
+def last_periods(time, sine, start, stop, count, direction=1):
+    """The last count whole periods before stop, as crossing times in one direction."""
+    edges, level = periods(time, sine, start, stop, direction=direction)
     if edges.size < count + 1:
         raise MeasureError(f"fewer than {count} whole periods in the window")
     return edges[-(count + 1):], level

@@ -21,6 +21,10 @@ SELECT = {name: f"v(xdut.{name})" for name in token.TOKEN_LINES}
 COLUMNS = ("time", "v(vdd)", "v(pd)", "v(clk)", "v(sine)", "v(cosine)", "v(xdut.vddl)",
            "v(xdut.hold)", *SELECT.values())
 SETTLED_PERIODS = 1
+
+# The settled period runs between the first two downward crossings after the
+# wait, so the run can stop half a period earlier than upward crossings need.
+SETTLED_DIRECTION = -1
 LISTED = 5
 
 
@@ -45,7 +49,8 @@ def figures(waves):
     release = measure.release_time(time, waves["v(pd)"], vdd)
     stop = measure.reentry_time(time, waves["v(pd)"], vdd, release)
 
-    edges, level = measure.last_periods(time, sine, release, stop, SETTLED_PERIODS)
+    edges, level = measure.last_periods(time, sine, release, stop, SETTLED_PERIODS,
+                                        SETTLED_DIRECTION)
     vpp = measure.peak_to_peak(time, sine, edges)
     freq = measure.frequency(edges)
     return {

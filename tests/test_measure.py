@@ -41,6 +41,17 @@ def test_frequency_of_known_sine():
     assert measure.frequency(edges) == pytest.approx(FREQ, rel=1e-4)
 
 
+def test_last_periods_in_both_directions():
+    time, sine, _ = staircase_free_sine(0, stop=2.2 * PERIOD)
+    rising, _ = measure.last_periods(time, sine, 0, time[-1], 1)
+    falling, _ = measure.last_periods(time, sine, 0, time[-1], 1, direction=-1)
+    # the midline is the window's mean, so the crossings move by the same amount
+    assert rising[1] - rising[0] == pytest.approx(PERIOD, abs=20e-9)
+    assert falling[1] - falling[0] == pytest.approx(PERIOD, abs=20e-9)
+    assert rising[0] == pytest.approx(PERIOD, abs=0.05 * PERIOD)
+    assert falling[0] == pytest.approx(0.5 * PERIOD, abs=0.05 * PERIOD)
+
+
 def test_frequency_needs_two_crossings():
     with pytest.raises(measure.MeasureError):
         measure.frequency([1e-6])
@@ -155,9 +166,9 @@ def ring_rows(folder, clocks):
     return token.reference(str(folder), clocks)
 
 
-def write_run(folder, rows, lag=20.0, supply="2.5\n"):
-    time = np.arange(0, 128e-6, 10e-9)
-    after = np.clip(time - RELEASE, 0, None)
+def write_run(folder, rows, lag=20.0, supply="2.5\n", walk_start=0.0, stop=128e-6):
+    time = np.arange(0, stop, 10e-9)
+    after = np.clip(time - RELEASE - walk_start, 0, None)
     phase = 2 * math.pi * FREQ * after
     active = (time > RELEASE) & (time < REENTRY)
     sine = np.where(active, 0.9 + 0.1 * np.sin(phase - math.radians(lag)), 0.9)
@@ -230,6 +241,18 @@ def test_wake_up_without_crossing_at_walk_start():
 
 def test_post_script_fails_on_missing_file(tmp_path):
     assert top_post.main(["top_post", str(tmp_path)]) == 1
+
+
+def test_post_script_stops_after_first_walk_and_a_half(tmp_path, capsys, rows):
+    # token waits 64 clocks on the middle tap, then walks; the bench stops
+    # 55 us after release, before the third upward crossing
+    write_run(tmp_path, rows, lag=0.0, walk_start=13.4e-6, stop=RELEASE + 55e-6)
+    assert top_post.main(["top_post", str(tmp_path)]) == 0
+    printed = printed_figures(capsys.readouterr().out)
+    assert float(printed["freq_khz"]) == pytest.approx(39.0625, rel=1e-4)
+    assert float(printed["vpp_mv"]) == pytest.approx(200, rel=2e-3)
+    # first period ends 39.0 us after release, read at the window's mean level
+    assert 39.0 < float(printed["wake_us"]) < 40.0
 
 
 def test_post_script_without_power_down_reading(tmp_path, capsys, rows):

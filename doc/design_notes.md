@@ -119,3 +119,17 @@ The runs so far are listed below. CPU time is ngspice's analysis time, with five
 | Corner | Run | token_errors | count_errors | Rail dip (mV) | CPU s | CPU s per us |
 |---|---|---|---|---|---|---|
 | tt | 18 us (77 clocks), `t_run` set to 16 us | 0 | 0 | 73.8 | 913 | 50.7 |
+
+## 24. Top bench cost and the settled period
+
+The top bench was first run with the logic exact (section 22 netlist, `benches/bench_clock.spice`) over a 68 us sequence after release, with 32 us of power-down before release and a second 32 us power-down after operation at the fast corner. Each corner ran alone in ngspice with six to nine runs sharing the 8 cores. The table gives ngspice's `rusage` figures.
+
+| Corner | Simulated | CPU s | Time points | Newton iterations | token_errors |
+|---|---|---|---|---|---|
+| tt | 70 us | 4964 | 34822 | 172778 | 0 |
+| slow | 70 us | 5841 | 37421 | 209505 | 0 |
+| fast | 132 us | 6540 | 47029 | not printed | 0 |
+
+Every time point costs about five Newton iterations, and loading the 3540 transistors of the logic takes three quarters of the analysis time (a 5 us profile at tt: 154 s of load in 209 s). The clock's extra time points account for about a quarter of the logic's cost (logic alone over 18 us at tt: 913 s with them, 688 s with the plain clock, 812 s with corners every 1 ns instead of every 0.5 ns), and ngspice's `bypass` saved 5 %. 8 us of power-down at the fast corner cost 209 s, so each power-down phase of 32 us costs about 14 CPU-minutes.
+
+The first post read 38.2 kHz at tt, because it took the frequency over two periods that began at the first upward crossing after the wait, where the sine leaves a flat midline early. The settled period is now the one between the first two downward crossings after the wait, which are about 27 and 53 us after release, so the run stops 56 us after release. On the runs above this reads 39.0625 kHz at every corner. The second power-down entry was dropped from the bench for its cost. With both changes a top run is estimated at 70 to 80 CPU-minutes, still about twice the 40 CPU-minutes aimed for, and `minutes` is 110.
