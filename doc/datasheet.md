@@ -31,7 +31,7 @@ Each block is one subcircuit in `spice/`. The table below gives its main sizes a
 | riesine_biquad | OTA1 and OTA2, cap_mim_m3_1 banks switched at their ground-side plate, fsel decode | filter, offset |
 | riesine_buffer | nfet_01v8_lvt input pair, 160 um lvt output device under a pfet_01v8_hvt power-down switch, 3.8 pF Miller capacitor with a 32 kOhm zero resistor | buffer_loop |
 | riesine_bias | nfet_01v8 mirror of `ibias`, 1 uA to each OTA and 2 uA to the buffer | buffer_loop |
-| riesine_logic | 14-bit divider, 33-tap ring and slope from `rtl/riesine_logic.sv`, 265 sky130_fd_sc_hd cells | logic, top |
+| riesine_logic | 14-bit divider, 33-tap ring and slope from `rtl/riesine_logic.sv`, 295 sky130_fd_sc_hd cells after buffering to the library's slew and load limits | logic, top |
 | riesine | 5 um pfet_01v8_hvt header and 9.1 pF of decoupling on the logic rail, release synchroniser, cosine clamp, wire loads | top |
 
 The filter settings are given below. The 200 kHz setting has its own path and banks because the 889 nS path cannot be both fast and well matched at its current.
@@ -57,4 +57,4 @@ Each row of the specification is printed by one testbench of `signoff/riesine.to
 | slow | ss | 1.62 V | -40 C | high |
 | fast | ff | 1.98 V | 125 C | low |
 
-The offset and tap rows use 30 fixed-seed mismatch samples at the typical corner, the offset row at -40, 27 and 125 C. The top testbench runs the whole circuit with the logic as kit cells and real clock edges, from power-down on a dead logic rail through about three periods and back into power-down. Because the kit's cell netlists carry no junction areas, that testbench adds 1 fF from every node to ground (ngspice's cshunt option) and tightens trtol to 3, without which the flip-flops of the divider settle into wrong states at some clock edges.
+The offset and tap rows use 30 fixed-seed mismatch samples at the typical corner, the offset row at -40, 27 and 125 C. The top testbench runs the whole circuit with the logic as kit cells and real clock edges, from power-down on a dead logic rail (32 us at the fast corner, 2 us elsewhere) through the 64-clock wait and two output periods. ngspice's error control takes steps of several hundred picoseconds through the cells' switching after a clock edge and can lose a flip-flop state there, so the bench clock adds a time point every 0.25 ns through each rising edge and every 0.5 ns up to 5 ns after it while the logic runs. The testbench compares every select line and the slope with the RTL after each clock and prints the count of differing clocks as `token_errors`, which the configuration holds at 0.

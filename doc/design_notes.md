@@ -79,7 +79,7 @@ The first top runs showed the token parked on tap 16 for the whole run. A run of
 | KLU, cshunt 5 fF | token lost once during the wait and reloaded on tap 16, clean stepping after that | 578 s |
 | KLU, cshunt 1 fF, trtol 3 | clean stepping every two clocks and slope turns at the ends, first step 7 clocks early | 525 s |
 
-The top bench now runs KLU with cshunt of 1 fF, a stand-in for the junction and wiring capacitance that the kit's cell netlists leave out, and trtol of 3. The first step still comes about 7 clocks before the 64 that the RTL and the Icarus testbench give, so some count is still lost during the wait in the transistor simulation. Its cause was not found. The logic testbench in Icarus remains the check of the logic's function.
+The top bench now runs KLU with cshunt of 1 fF, a stand-in for the junction and wiring capacitance that the kit's cell netlists leave out, and trtol of 3. The first step still comes about 7 clocks before the 64 that the RTL and the Icarus testbench give, so some count is still lost during the wait in the transistor simulation. Its cause was not found. The logic testbench in Icarus remains the check of the logic's function. This setting was later replaced: cshunt and trtol are dropped, the mapped netlist is buffered (section 22) and the bench clock forces time points after each rising edge (sections 23 and 24).
 
 ## 18. Top bench run time
 
