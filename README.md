@@ -16,16 +16,16 @@ Riesine is a sine-stimulus macro for the cell-impedance spectroscopy of an autom
 
 ## 1. Results
 
-The table below gives the state of every row of the specification. Every figure is from the schematic (no block is drawn yet) and names the bench of `signoff/riesine.toml` that printed it.
+The table below gives the state of every row of the specification. Every figure is from the schematic (no block is drawn yet) and names the bench of `signoff/riesine.toml` that printed it. The top-bench figures come from one run at each corner of the bench's earlier 68 us sequence (design notes, section 24), read by the current post script over the same settled period that the 56 us sequence ends with.
 
 | Row | Limit | Schematic result | Bench, corners | State |
 |---|---|---|---|---|
-| sine_frequency | 39.0 to 39.125 kHz | not yet printed by a finished run | top, tt | open |
-| sine_amplitude | 190 to 210 mV | not yet printed by a finished run | top, tt slow fast | open |
-| cosine_lag | 8 to 35 deg | not yet printed by a finished run | top, tt slow fast | open |
-| wake_up | at most 60 us | not yet printed by a finished run | top, tt slow fast | open |
-| powerdown_current | at most 5 uA | not yet printed by a finished run | top, fast | open |
-| active_power | at most 360 uW | not yet printed by a finished run | top, tt | open |
+| sine_frequency | 39.0 to 39.125 kHz | 39.0625 kHz (tt) | top, tt | met |
+| sine_amplitude | 190 to 210 mV | 199.2 (tt), 200.1 (slow), 176.5 (fast) | top, tt slow fast | open at fast (filter start after a long power-down) |
+| cosine_lag | 8 to 35 deg | 18.3 (tt), 17.3 (slow), 23.7 (fast) | top, tt slow fast | met |
+| wake_up | at most 60 us | 40.1 (tt), 39.1 (slow), 44.3 (fast) | top, tt slow fast | met |
+| powerdown_current | at most 5 uA | 0.27 uA after 30 us of power-down (fast) | top, fast | met |
+| active_power | at most 360 uW | 139.5 uW (tt) | top, tt | met |
 | output_offset | 3 sigma within 15 mV | -13.4 mV at -40 C, -11.6 at 27 C, 13.0 at 125 C | offset, tt, 30 samples at each temperature | met |
 | tap_error | 3 sigma within 0.1 % of span | -0.057 % (tt), -0.055 % (slow) | taps, 30 samples | met on the schematic |
 | buffer_stability | at least 45 deg | 67.1 (tt), 75.5 (slow), 57.9 (fast) | buffer_loop | met |
@@ -33,19 +33,21 @@ The table below gives the state of every row of the specification. Every figure 
 | cutoff_200hz (stretch) | 150 to 250 Hz | 217 (tt), 241 (slow), 173 (fast) | filter | met |
 | sfdr, sfdr_stretch | at least 50 dB, 60 dB | model not built | model_sfdr | open |
 | model_agreement | within 2 % | model not built | agreement | open |
-| logic_bench | 0 failures | 0 of 47 | logic (Icarus, RTL and mapped netlist) | met |
+| logic_bench | 0 failures | 0 | logic (Icarus, RTL and mapped netlist, OpenSTA limits) | met |
 | flow_setup_slack, flow_hold_slack, flow_route | at least 0 ns, 0 violations | flow not built | flow | open |
+
+The top bench also compares every select line and the slope with the RTL after each clock. It read 0 differing clocks of 337 at every corner (`token_errors`, held at 0 by a goal).
 
 ## 2. Set-up
 
-The project needs ngspice, Yosys, Icarus Verilog, Python 3 with venv, and the sign-off command `signoff`, all on the machine image, and the SKY130 kit under `$PDK_ROOT`. Two commands cover daily use:
+The project needs ngspice, Yosys, OpenROAD with OpenSTA, Icarus Verilog, Python 3 with venv, and the sign-off command `signoff`, all on the machine image, and the SKY130 kit under `$PDK_ROOT`. Two commands cover daily use:
 
 | Command | What it does |
 |---|---|
 | `make top` | the main job: the whole circuit at 39.06 kHz at the typical corner (`signoff sim signoff/riesine.toml top --corner tt`), printing its figures and plotting sine, cosine and supply current to `build/top_tt.png` |
 | `make test` | the tests: measurement code, the logic testbench on RTL and mapped netlist, and the netlist converter |
 
-`.ci/run` runs the tests, builds everything from source (`make all`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. One top-bench run takes more than 50 CPU-minutes (bounded at 90 by the configuration), so a CI run takes about as long with the three corners in parallel.
+`.ci/run` runs the tests, builds everything from source (`make all`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. One top-bench run takes 70 to 80 CPU-minutes (bounded at 110 by the configuration), so a CI run takes about as long with the three corners in parallel. `make logic-qualify` runs the logic alone against its RTL at the three corners, outside CI.
 
 ## 3. Sign-off
 
@@ -56,9 +58,9 @@ The project's sign-off is the `signoff` command. Only a run whose last line read
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block; `riesine_array.spice` is written by `scripts/gen_array.py` |
-| `rtl/riesine_logic.sv` | divider, token ring and slope, mapped to sky130_fd_sc_hd by `make logic` |
-| `benches/` | ngspice testbenches: top, taps, offset, filter, buffer_loop |
-| `riesine_tools/` | measurement code for the testbenches (frequency, amplitude, lag, wake-up, worst reading) |
+| `rtl/riesine_logic.sv` | divider, token ring and slope, mapped to sky130_fd_sc_hd and buffered to the library's limits by `make logic` |
+| `benches/` | ngspice testbenches: top, taps, offset, filter, buffer_loop, and the logic-alone bench with its own configuration |
+| `riesine_tools/` | measurement code for the testbenches (frequency, amplitude, lag, wake-up, worst reading, clock-by-clock comparison with the RTL) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review findings and design notes |
 | `tests/` | tests of the measurement code and the logic |
