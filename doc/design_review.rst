@@ -178,11 +178,16 @@ The table lists every finding with its covering run and its result so far.
        near vdd and the OTAs have no gm until the bias settles, so the first
        period is spoiled.
      - serious
-     - See the design notes on the filter start.
+     - Each OTA ties its output to its input until its bias has started, vg
+       starts at vss, and the buffer's output stage starts late (design
+       notes, section 38). Held out of the schematic while the offset row
+       misses with it.
      - ``top`` at fast with 32 us of power-down before release, ``offset``
        at 125 C
-     - Before the repair the fast run rose to 1.59 V after release and read
-       176 mV, still settling 50 us after release.
+     - Open. The schematic's fast run rose to 1.59 V after release and read
+       176 mV, still settling 50 us after release. With the repair an
+       analog-path bench settled within 5 mV 9 us after release at fast,
+       but the offset bench read -16.04 mV 3 sigma at -40 C.
    * - R20
      - About 150 us of top sequence at 18 to 27 CPU-seconds per simulated
        microsecond passes 40 CPU-minutes at slow before any analog node.

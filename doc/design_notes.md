@@ -133,3 +133,98 @@ The top bench was first run with the logic exact (section 22 netlist, `benches/b
 Every time point costs about five Newton iterations, and loading the 3540 transistors of the logic takes three quarters of the analysis time (a 5 us profile at tt: 154 s of load in 209 s). The clock's extra time points account for about a quarter of the logic's cost (logic alone over 18 us at tt: 913 s with them, 688 s with the plain clock, 812 s with corners every 1 ns instead of every 0.5 ns), and ngspice's `bypass` saved 5 %. 8 us of power-down at the fast corner cost 209 s, so each power-down phase of 32 us costs about 14 CPU-minutes.
 
 The first post read 38.2 kHz at tt, because it took the frequency over two periods that began at the first upward crossing after the wait, where the sine leaves a flat midline early. The settled period is now the one between the first two downward crossings after the wait, which are about 27 and 53 us after release, so the run stops 56 us after release. On the runs above this reads 39.0625 kHz at every corner. The second power-down entry was dropped from the bench for its cost. With both changes a top run is estimated at 70 to 80 CPU-minutes, still about twice the 40 CPU-minutes aimed for, and `minutes` is 110.
+
+## 25. A hold switch alone passed the OTA start-up into dac
+
+A first fix tied c1 and the filter output to `dac` from power-down until the OTA roots carried current. The nodes then started at the string level, but the start-up currents of the OTAs went through the switches into the tap resistance and moved `dac` by +45 and -55 mV at tt (wake bench of the analog path, which section 38 describes). Two causes were found. `nb` comes up microseconds after the tails, so the tails first lift s1 and s2, the pair gates g1 and g2 follow them up to vdd, and their return couples through the follower gates into the inputs. The fast flip then starts from vdd about 2 us after the roots, so the n side sinks the full 0.56 uA alone. The fast path output is now open while held, `nb` gets a start current, and the hold waits for `nb`, the roots and the flip.
+
+## 26. Hold detector that never released
+
+With a 1 um wide PMOS copy of the tail against two 1 um wide NMOS copies of the roots, `hold` stayed near vdd at tt (46 nA against 2 x 23 nA in an operating point run), because the narrow PMOS carries almost twice its share. The tail copy is now two 1/20 um devices in series, and the root copies pass several times its current when settled.
+
+## 27. Flip check left high from power-down
+
+The flip check node was pulled high in power-down by the path-select PMOS devices and floated there after release, so the hold fell at 6 us at tt while the fast flip was still at 1.64 V, and the output fell to 0.63 V (wake bench, tt). The node is now cleared in power-down, and off the fast path the check is bypassed in the hold chain instead.
+
+## 28. No operating point for nfet_01v8 at 0.42/20 um at ss and -40 C
+
+A wake run at the slow corner stopped with a singular matrix in gmin stepping and in the transient operating point. A lone nfet_01v8 of 0.42/20 um fails the same way at ss and -40 C, while 0.42/15 um and 1/20 um solve. Devices 0.42 um wide are kept at 15 um length or less.
+
+## 29. Start sinks on g1 and g2 too weak
+
+Start sinks of about 0.2 uA on the follower outputs, mirrored from the tails, did not hold g1 and g2 while the tails charged s1 and s2, and vg went to 1.4 V again (wake bench, tt). A current of 0.4 to 1.1 uA into `nb` from release does, because it brings the follower sinks up before the tails.
+
+## 30. Start current into nb starved the roots
+
+With the replica sink on `nb`, the start current into `nb` also raised the replica current, so up to half of the tail current left through vg and the roots ran at about 60 % during the hold (wake bench, fast). The replica sink now has a one-unit mirror of its own from `ib`, at the same nominal 0.25 uA.
+
+## 31. Step of the start current coupled into the filter
+
+Ending the start current on one edge moved g1 and g2 by 60 to 80 mV, and through the follower gate capacitance (the whole gate area, since the body is on the source) the filter nodes jumped by 10 to 30 mV (wake bench, tt and fast). The start current now passes a source follower whose gate is `hold`, so it fades while `hold` falls through about 1.2 V, while the filter nodes are still tied to `dac`.
+
+## 32. Hold switch too weak at ss and -40 C
+
+A 1 um transmission gate of plain devices does not pass 0.9 V at ss, 1.62 V and -40 C, and c1 and the output stayed 30 to 130 mV below `dac` through the whole hold (wake bench, slow). The NMOS of the hold switch is now a 4/0.5 um nfet_01v8_lvt.
+
+## 33. lvt hold switch leaked onto c1 at 125 C
+
+With a 4 um pfet_01v8_lvt beside the lvt NMOS, the output offset at fsel 0 moved from +1.29 mV to -9.16 mV at tt and 125 C, and from -0.21 mV to -10.87 mV at ff and 125 C (offset deck without mismatch). The lvt n+ junction of that size leaks 46 pA at 0.9 V and 125 C against 7 pA for the lvt p+ junction, and two such switches sit on c1. A plain 5.5/0.5 um pfet_01v8 leaks about as much as the lvt NMOS, and the offsets now read +1.18 mV (tt) and -0.23 mV (ff) at fsel 0 and 125 C.
+
+## 34. Gate area on the root and flip nodes raised the fsel 3 peaking
+
+The filter bench at fast read 0.967 dB of peaking at fsel 3 against 0.80 dB before. Removing the hold detector's gates one at a time in a fsel 3 deck showed 0.10 dB from 20 to 30 um^2 of extra gate on dn1 and dn2 and 0.05 dB from 10 um^2 on qf, and a third switch in series with the fast path output added 0.015 dB. The detector devices on these nodes are now 0.42 um wide and 2 or 4 um long, the hold acts on the existing output switches through a NOR gate, and the peaking reads 0.806 dB at fast.
+
+## 35. Release step of the fast path output
+
+Closing the fast path output on the same edge that opened the hold switch moved the filter output by 14 to 24 mV at once (wake bench, every corner). The output devices sit in triode with no current while the path is open, and as their drains return to the working levels their channel charge kicks qf and the root gates, so the p side lags for a few hundred nanoseconds. The path now closes when `hold` passes about 1 V, while the filter nodes are still tied to `dac`, so the step goes into the string. Tying the two open drains together instead pulled both to vss, because the n side is the stronger (wake bench, tt). The inverter that detects 1 V has an lvt pull-up, and with it alone the analog supply current in power-down at ff and 125 C rose from 13.5 nA to 0.425 uA (wake bench, fast). A plain PMOS gated by `pd` now sits in series with it.
+
+## 36. Buffer start glitch
+
+The buffer started with its bias, so its sink came on while `first` was still slewing down from vdd and pulled the output 100 to 150 mV below the filter output about 1 us after release (wake bench, every corner). These variants were tried:
+
+- A 0.5 MOhm and 1 pF filter on the sink gate let the lvt output device leak about 2 uA unopposed at ff and 125 C (+14 mV), and at tt the output still followed the filter node while it rose from 0.8 V (-60 mV).
+- The sink biased from a copy of `mirror` with the loop closed gave -70 mV, because a filter output a few millivolts below 0.9 V drives `first` to vdd.
+- A slow descent of `first` on a quarter of the tail current gave -15 mV, and with a sink that ramps in after the output device +21 and -28 mV.
+- A capacitor from a diode copy of the load current into the output did not track, because the copy cannot charge 3 pF in time.
+
+The kept version ties `first` to `mirror` and keeps the output stage off until `run`, about 3 us after release, and then starts both output devices and the loop on one edge. Its remaining droop, -14 mV at tt and -21 mV at slow about 1.5 us after release, is the Miller capacitor's charge while `first` leaves vdd with nothing driving the output. Removing it needs `first` near its working level in power-down, which takes a reference that does not exist there without current.
+
+## 37. Output offset after the wake-up changes
+
+The offset bench at tt with 30 samples at each temperature was run twice with these changes.
+
+| Netlist | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| before the changes (section 19) | -13.4 mV | not recorded | not recorded |
+| after section 33 | -15.02 mV | -12.50 mV | not recorded |
+| final | -16.04 mV | -13.17 mV | +13.00 mV |
+
+The systematic offsets moved by less than 0.1 mV at -40, 27 and 125 C (offset deck without mismatch, every cutoff). Sample 1 at -40 C and fsel 0 reads -2.87 mV with the netlists before the changes, -4.48 mV after section 33 and -3.37 mV in the final run. Sample 2 reads +0.46, +2.41 and +1.06 mV, and +4.58 mV with only the replica sink moved back to `nb`. The mismatch draws follow the device list, so every added device gives a new set of samples, and the 3-sigma figure of 30 samples carries about 13 % of sampling error. In the final run the sigma at fsel 0 and 1 is 3.0 to 3.3 mV against 2.4 to 2.7 mV in the run after section 33, while fsel 2 and 3 stay at 2.4 to 2.7 mV. In every sample of the final run that was checked, `hold` sits near 10 mV and the buffer's `run` at vdd in the operating point, so no start circuit is active there. The row is missed at -40 C by 1.04 mV and stays in the pending list. Before these changes it had 1.6 mV of margin, which is less than the sampling error of its statistic, so the offset itself needs margin whatever the start circuits do.
+
+## 38. R19
+
+After a long power-down at the fast corner and 125 C the biquad's C1 node and output had leaked up to within about 50 mV of vdd, vg started from the side that turns the triode devices off, and the OTAs came up in an order that drove the filter far from its input. The wake-up now runs as follows.
+
+In power-down and after release, each OTA ties its output to its non-inverting input, so OTA1 holds c1 at `dac` and OTA2 holds the output at c1. Both nodes sit at `refl` (0.8 V) in power-down and follow `dac` to 0.9 V after release. The fast path output is open while held. A current of 0.4 to 1.1 uA into `nb` from release brings the follower sinks up before the tails, and vg is held at vss in power-down, so the triode devices start on. `hold` starts to fall once `nb` is up, both roots carry current and, on the fast path, the fast flip conducts. An 85 fF capacitor then spreads its fall over 3 to 4 us. The start current fades as `hold` passes about 1.2 V, the fast path output closes at about 1 V, and the hold switch opens at about 0.6 V. The buffer keeps its output stage off for about 3 us after release with `first` tied to `mirror` (section 36). The idle bank plates need no holding, because c1 no longer moves far.
+
+The table below gives the wake bench of the analog path, which is run outside the project. It contains the array with tap 16 held by static sources, the bias, the biquad at fsel 3 and the buffer into 20 kOhm and 100 pF to 0.9 V, with `refh` and `refl` through 100 Ohm, `pd` from a sky130_fd_sc_hd__buf_2 and 30 us of power-down before release, starting from the power-down operating point. The excursion is the largest deviation of `sine` from 0.9 V after release, and the settling time is the last time it is more than 5 mV from 0.9 V. All figures are schematic.
+
+| Corner | Largest excursion | Settled within 5 mV | Hold opens | `sine` 40 us after release | Analog supply current in power-down |
+|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | -14.1 mV at 1.3 us | 4.4 us | 9.2 us | 0.8995 V | 0.3 nA |
+| slow, 1.62 V, -40 C | -20.5 mV at 1.5 us | 12.2 us | 11.1 us | 0.8973 V | 18 nA |
+| fast, 1.98 V, 125 C | -12.0 mV at 6.6 us, +10.2 mV at 2.5 us | 8.8 us | 7.5 us | 0.9035 V | 13.6 nA |
+
+Before the change the same bench read +693 mV at fast and +186 and -501 mV at tt, and `sine` had not settled 40 us after release at fast. The largest excursions now are the buffer's Miller droop of section 36 and, at fast, the closing of the fast path output. At slow the output steps by -4 mV when the hold opens at 11.1 us and reaches its final offset of -2.7 mV about 2 us later, before the first step of the token at 13.4 us. The whole-circuit top bench was not run with these changes.
+
+The filter bench reads the figures below, all schematic.
+
+| Corner | Peaking | fc200_hz | fc2k_hz | fc20k_hz | fc200k_hz | bank_leak_na |
+|---|---|---|---|---|---|---|
+| tt | 0.439 dB | 216.7 | 2295 | 25316 | 315.8 k | 0.0010 |
+| slow | 0.279 dB | 241.1 | 2530 | 27940 | 346.3 k | 0.0010 |
+| fast | 0.806 dB | 172.5 | 2141 | 23873 | 304.1 k | 0.0986 |
+
+The buffer loop bench reads 66.5, 75.1 and 57.4 degrees of phase margin at tt, slow and fast (58 to 76 degrees in section 4). The output offset is in section 37.
+
+This repair is held out of the schematic for now. With it the offset bench read -16.04 mV 3 sigma at -40 C (and -15.02 mV with an earlier state of it) against the 15 mV limit and -13.4 mV without it, so `output_offset`, a row already met, would be missed. The whole-circuit top bench has not been run with it. The top bench therefore still shows the fault at the fast corner (section 24), and the repair waits for offset margin in the buffer or OTA1.
