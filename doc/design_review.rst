@@ -133,10 +133,12 @@ The table lists every finding with its covering run and its result so far.
        clock adds a time point every 0.25 ns through each rising edge and
        every 0.5 ns to 5 ns after it while the logic runs.
      - ``make logic-limits`` and the logic tests (OpenSTA), ``token_errors``
-       of ``top`` held at 0 by a goal, ``make logic-qualify`` (outside CI)
+       of ``top`` (its post script fails the run unless it is 0),
+       ``make logic-qualify`` (outside CI)
      - No limit violation at any of the three Liberty corners. ``top`` read
        token_errors 0 over 337 clocks at tt, slow and fast (runs of the
-       68 us sequence). The logic-alone bench has run 18 us at tt (0 errors);
+       68 us sequence) and over 277 clocks at every corner in the clean-clone
+       CI run of the 56 us sequence. The logic-alone bench has run 18 us at tt (0 errors);
        its three full runs have not been made.
    * - R15
      - One top run takes more than 50 CPU-minutes, and exact logic costs
@@ -148,8 +150,8 @@ The table lists every finding with its covering run and its result so far.
        release).
      - ngspice ``rusage`` of each top run, in the design notes
      - Not met. The 68 us sequence took 83, 97 and 109 CPU-minutes at tt,
-       slow and fast, and the 56 us sequence about 70 to 80. The limit of
-       40 CPU-minutes stays open.
+       slow and fast, and the 56 us sequence 68.5, 77.2 and 77.1 in the
+       clean-clone CI run. The limit of 40 CPU-minutes stays open.
    * - R16
      - The 20 kHz and 200 kHz settings read 25.3 kHz and 317 kHz at tt.
      - serious
@@ -216,6 +218,7 @@ The table lists every finding with its covering run and its result so far.
      - A count error in the wait, or a second token, moves no locked figure.
      - serious
      - ``token_errors`` counts every clock at which any select line or the
-       slope differs from the RTL, and a goal holds it at 0.
-     - ``top`` (goal on token_errors)
+       slope differs from the RTL. signoff's goals bound only the figures of
+       specification rows, so the post script fails the run unless it is 0.
+     - ``top`` (token_errors)
      - 0 at tt, slow and fast.

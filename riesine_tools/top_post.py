@@ -6,7 +6,7 @@
 Reads top_wave.txt, and top_supply.txt where the run read the power-down
 current, which benches/top.sp writes in the run folder (default: $SIGNOFF_DIR,
 else the current folder), and prints freq_khz, vpp_mv, lag_deg, wake_us,
-token_errors and ipd_ua.
+token_errors and ipd_ua. It exits 1 when any clock differs from the RTL.
 """
 
 import os
@@ -91,6 +91,12 @@ def main(argv):
         print(f"{name} = {value:.6g}")
     for line in listed:
         print(f"token: {line}")
+
+    # A lost flip-flop state voids the run's figures, because signoff's goals
+    # bound only the figures of specification rows.
+    if results["token_errors"] > 0:
+        sys.stderr.write(f"top_post: {results['token_errors']} clocks differ from the RTL\n")
+        return 1
     return 0
 
 

@@ -266,7 +266,7 @@ def test_post_script_counts_token_errors(tmp_path, capsys, rows):
     wrong["sel3"][200] = 1
     wrong["slope"][300] = 1 - wrong["slope"][300]
     write_run(tmp_path, wrong)
-    assert top_post.main(["top_post", str(tmp_path)]) == 0
+    assert top_post.main(["top_post", str(tmp_path)]) == 1
     output = capsys.readouterr().out
     assert int(printed_figures(output)["token_errors"]) == 2
     assert "token: clock 201 " in output

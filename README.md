@@ -16,7 +16,7 @@ Riesine is a sine-stimulus macro for the cell-impedance spectroscopy of an autom
 
 ## 1. Results
 
-The table below gives the state of every row of the specification. Every figure is from the schematic (no block is drawn yet) and names the bench of `signoff/riesine.toml` that printed it. The top-bench figures come from one run at each corner of the bench's earlier 68 us sequence (design notes, section 24), read by the current post script over the same settled period that the 56 us sequence ends with.
+The table below gives the state of every row of the specification. Every figure is from the schematic (no block is drawn yet) and names the bench of `signoff/riesine.toml` that printed it. The top-bench figures come from the clean-clone run of `.ci/run` on the commit that introduced the 56 us top sequence.
 
 | Row | Limit | Schematic result | Bench, corners | State |
 |---|---|---|---|---|
@@ -24,7 +24,7 @@ The table below gives the state of every row of the specification. Every figure 
 | sine_amplitude | 190 to 210 mV | 199.2 (tt), 200.1 (slow), 176.5 (fast) | top, tt slow fast | open at fast (filter start after a long power-down) |
 | cosine_lag | 8 to 35 deg | 18.3 (tt), 17.3 (slow), 23.7 (fast) | top, tt slow fast | met |
 | wake_up | at most 60 us | 40.1 (tt), 39.1 (slow), 44.3 (fast) | top, tt slow fast | met |
-| powerdown_current | at most 5 uA | 0.27 uA after 30 us of power-down (fast) | top, fast | met |
+| powerdown_current | at most 5 uA | 0.274 uA after 30 us of power-down (fast) | top, fast | met |
 | active_power | at most 360 uW | 139.5 uW (tt) | top, tt | met |
 | output_offset | 3 sigma within 15 mV | -13.4 mV at -40 C, -11.6 at 27 C, 13.0 at 125 C | offset, tt, 30 samples at each temperature | met |
 | tap_error | 3 sigma within 0.1 % of span | -0.057 % (tt), -0.055 % (slow) | taps, 30 samples | met on the schematic |
@@ -36,7 +36,7 @@ The table below gives the state of every row of the specification. Every figure 
 | logic_bench | 0 failures | 0 | logic (Icarus, RTL and mapped netlist, OpenSTA limits) | met |
 | flow_setup_slack, flow_hold_slack, flow_route | at least 0 ns, 0 violations | flow not built | flow | open |
 
-The top bench also compares every select line and the slope with the RTL after each clock. It read 0 differing clocks of 337 at every corner (`token_errors`, held at 0 by a goal).
+The top bench also compares every select line and the slope with the RTL after each clock, and its post script fails the run if any clock differs. It read 0 differing clocks of 277 at every corner (`token_errors`). One top run took 68.5, 77.2 and 77.1 CPU-minutes at tt, slow and fast.
 
 ## 2. Set-up
 

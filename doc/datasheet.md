@@ -57,4 +57,4 @@ Each row of the specification is printed by one testbench of `signoff/riesine.to
 | slow | ss | 1.62 V | -40 C | high |
 | fast | ff | 1.98 V | 125 C | low |
 
-The offset and tap rows use 30 fixed-seed mismatch samples at the typical corner, the offset row at -40, 27 and 125 C. The top testbench runs the whole circuit with the logic as kit cells and real clock edges, from power-down on a dead logic rail (32 us at the fast corner, 2 us elsewhere) through the 64-clock wait and two output periods. ngspice's error control takes steps of several hundred picoseconds through the cells' switching after a clock edge and can lose a flip-flop state there, so the bench clock adds a time point every 0.25 ns through each rising edge and every 0.5 ns up to 5 ns after it while the logic runs. The testbench compares every select line and the slope with the RTL after each clock and prints the count of differing clocks as `token_errors`, which the configuration holds at 0.
+The offset and tap rows use 30 fixed-seed mismatch samples at the typical corner, the offset row at -40, 27 and 125 C. The top testbench runs the whole circuit with the logic as kit cells and real clock edges, from power-down on a dead logic rail (32 us at the fast corner, 2 us elsewhere) through the 64-clock wait and two output periods. ngspice's error control takes steps of several hundred picoseconds through the cells' switching after a clock edge and can lose a flip-flop state there, so the bench clock adds a time point every 0.25 ns through each rising edge and every 0.5 ns up to 5 ns after it while the logic runs. The testbench compares every select line and the slope with the RTL after each clock and prints the count of differing clocks as `token_errors`. Its post script fails the run if that count is not 0.
