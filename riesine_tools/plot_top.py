@@ -3,6 +3,7 @@
 # ==============================================================================
 """Usage: python3 -m riesine_tools.plot_top RUN_FOLDER OUTPUT_PNG"""
 
+import os
 import sys
 
 import matplotlib
@@ -46,7 +47,8 @@ def plot(folder, output):
 
     for axis in axes:
         axis.grid(True, linewidth=0.3)
-    figure.suptitle("Riesine top bench, 39.06 kHz, typical corner (schematic)", fontsize=10)
+    corner = os.path.basename(os.path.normpath(folder))
+    figure.suptitle(f"Riesine top bench, 39.06 kHz, run folder {corner} (schematic)", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 

@@ -132,7 +132,9 @@ The top bench was first run with the logic exact (section 22 netlist, `benches/b
 
 Every time point costs about five Newton iterations, and loading the 3540 transistors of the logic takes three quarters of the analysis time (a 5 us profile at tt: 154 s of load in 209 s). The clock's extra time points account for about a quarter of the logic's cost (logic alone over 18 us at tt: 913 s with them, 688 s with the plain clock, 812 s with corners every 1 ns instead of every 0.5 ns), and ngspice's `bypass` saved 5 %. 8 us of power-down at the fast corner cost 209 s, so each power-down phase of 32 us costs about 14 CPU-minutes.
 
-The first post read 38.2 kHz at tt, because it took the frequency over two periods that began at the first upward crossing after the wait, where the sine leaves a flat midline early. The settled period is now the one between the first two downward crossings after the wait, which are about 27 and 53 us after release, so the run stops 56 us after release. On the runs above this reads 39.0625 kHz at every corner. The second power-down entry was dropped from the bench for its cost. With both changes one top run took 68.5, 77.2 and 77.1 CPU-minutes (28634, 30735 and 34372 time points) at tt, slow and fast in a clean-clone run of `.ci/run`, with the three corners and the offset samples sharing the 8 cores, still about twice the 40 CPU-minutes aimed for. `minutes` is 110.
+The first post read 38.2 kHz at tt, because it took the frequency over two periods that began at the first upward crossing after the wait, where the sine leaves a flat midline early. The settled period is now the one between the first two downward crossings after the wait, which are about 27 and 53 us after release, so the run stops 56 us after release. On the runs above this reads 39.0625 kHz at every corner. The second power-down entry was dropped from the bench for its cost. The post script first failed on a relative run folder ("iverilog exited with 255: Code generator failure"), because the RTL reference compiled in that folder with a path relative to it. The reference now makes the folder absolute, and a test runs it from a relative one.
+
+With both changes one top run took 68.5, 77.2 and 77.1 CPU-minutes (28634, 30735 and 34372 time points) at tt, slow and fast in a clean-clone run of `.ci/run`, with the three corners and the offset samples sharing the 8 cores, still about twice the 40 CPU-minutes aimed for. `minutes` is 110.
 
 That run also showed that signoff's goals bound only the figures of specification rows, so a `[[goal]]` on `top.token_errors` was an error (no such figure). The goal was removed, and the top post script now exits 1 when any clock differs from the RTL, which leaves every top row of that run unmeasured.
 
