@@ -18,19 +18,20 @@ riesine top bench
 * Every corner starts in power-down from a dead logic rail. The first output
 * period ends 39.0 us after release, and the settled period runs between the
 * next two downward midline crossings (about 27 and 53 us after release), so
-* the run stops 56 us after release. The power-down current is a row at the
+* operation stops 56 us after release. The power-down current is a row at the
 * fast corner alone (identified here by its 1.98 V supply), so only that run
-* holds pd for 32 us before release and reads the supply over its last 2 us.
-* A second entry from operation would add 32 us of power-down, which costs
-* about 14 CPU-minutes at the fast corner, and is not run.
+* holds pd for 32 us before release and enters power-down again from
+* operation for 32 us, and reads the supply over the last 2 us of each.
 .param fast_run  = {vdd > 1.9 ? 1 : 0}
 .param t_pd      = {fast_run ? 32u : 2u}
 .param t_active  = 56u
-.param t_stop    = {t_pd + t_active}
+.param t_reentry = {t_pd + t_active}
+.param t_stop    = {fast_run ? t_reentry + 32u : t_reentry}
 .param t_edge    = 1n
 .csparam supply   = {vdd}
 .csparam fast_run = {fast_run}
 .csparam t_pd     = {t_pd}
+.csparam t_reentry = {t_reentry}
 .csparam t_stop   = {t_stop}
 
 * ------------------------------------------------------------------------------
@@ -51,7 +52,7 @@ vmid   mid 0 0.9
 * ------------------------------------------------------------------------------
 * Dense time points only while the logic runs, from release to re-entry
 xclksrc clk_src bench_clock vhigh={vdd} t_on={t_pd} ticks={floor(t_active / 200n)}
-vpd   pd_src  0 pwl(0 {vdd} {t_pd} {vdd} {t_pd + t_edge} 0)
+vpd   pd_src  0 pwl(0 {vdd} {t_pd} {vdd} {t_pd + t_edge} 0 {t_reentry} 0 {t_reentry + t_edge} {vdd})
 vlow  low  0 0
 vhigh high 0 {vdd}
 xclkbuf clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4
@@ -95,9 +96,13 @@ echo "power_uw = $&power_uw"
 if fast_run > 0
   let t_from = t_pd - 2u
   meas tran ipd_first avg i(vdd) from=$&t_from to=$&t_pd
-  let ipd_first_ua = -1e6 * ipd_first
+  let t_from = t_stop - 2u
+  meas tran ipd_reentry avg i(vdd) from=$&t_from to=$&t_stop
+  let ipd_first_ua   = -1e6 * ipd_first
+  let ipd_reentry_ua = -1e6 * ipd_reentry
   echo "ipd_first_ua = $&ipd_first_ua"
-  echo "$&ipd_first_ua" > top_supply.txt
+  echo "ipd_reentry_ua = $&ipd_reentry_ua"
+  echo "$&ipd_first_ua $&ipd_reentry_ua" > top_supply.txt
 end
 
 * waveforms for the post script
