@@ -12,7 +12,7 @@ LOGIC    := build/logic
 VENV     := build/venv
 TOP_RUN  := build/signoff/riesine.sim.top/spec/top/tt
 
-.PHONY: all venv test logic logic-test logic-limits array-check top clean-build logic-qualify
+.PHONY: all venv test logic logic-test logic-limits array-check top clean-build logic-qualify crossings
 
 # ------------------------------------------------------------------------------
 # Everything built from source
@@ -110,3 +110,19 @@ $(QUALIFY:%=logic-qualify-%): logic-qualify-%: logic
 	signoff sim benches/logic_alone.toml logic_alone --corner $* -j 1 --out build/signoff/logic_alone.$*
 	grep -qx 'token_errors = 0' build/signoff/logic_alone.$*/spec/logic_alone/$*/post.log
 	grep -qx 'count_errors = 0' build/signoff/logic_alone.$*/spec/logic_alone/$*/post.log
+
+# ------------------------------------------------------------------------------
+# Block benches at the corner crossings, outside CI
+# ------------------------------------------------------------------------------
+# Mismatch rows run their nominal sample here, so taps and offset print the
+# systematic figure. The log is kept beside the run folders.
+
+CROSSINGS        := ss_cold,ff_hot_low,ss_hot_low,ff_cold_high,ss_passives_low,ff_passives_high
+CROSSING_BENCHES := taps offset filter buffer_loop logic_alone
+
+
+crossings: logic
+	@mkdir -p build/signoff
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
+	  --samples 0 -j 3 --out build/signoff/crossings > build/signoff/crossings.log 2>&1; \
+	  status=$$?; cat build/signoff/crossings.log; exit $$status

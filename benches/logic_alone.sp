@@ -11,10 +11,10 @@ riesine logic alone on its switched rail
 * Sequence
 * ------------------------------------------------------------------------------
 * The logic rail starts dead and pd is released after 2 us. The run then goes
-* on for 92 us, longer than the logic runs in the top bench (about 70 us),
-* with dense time points after every rising clock edge.
+* on for t_run, which each corner of the configuration sets (92 us for the
+* qualification, longer than the logic runs in the top bench, and 20 us at
+* the crossings), with dense time points after every rising clock edge.
 .param t_pd    = 2u
-.param t_run   = 92u
 .param t_stop  = {t_pd + t_run}
 .param t_edge  = 1n
 .csparam t_stop = {t_stop}
