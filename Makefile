@@ -3,7 +3,8 @@
 # ==============================================================================
 
 PDK_ROOT ?= /opt/pdk
-PYTHON   ?= python3
+PYTHON     ?= python3
+PYTHON_EXE ?= python3
 
 KIT      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 LIBERTY  := $(KIT)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
@@ -12,13 +13,13 @@ LOGIC    := build/logic
 VENV     := build/venv
 TOP_RUN  := build/signoff/riesine.sim.top/spec/top/tt
 
-.PHONY: all venv test logic logic-test logic-limits array-check top clean-build logic-qualify
+.PHONY: all venv test logic logic-test logic-limits array-check array-layout array-plot top clean-build logic-qualify
 
 # ------------------------------------------------------------------------------
 # Everything built from source
 # ------------------------------------------------------------------------------
 
-all: logic array-check
+all: logic array-check array-layout
 
 clean-build:
 	rm -rf $(LOGIC) build/array build/signoff
@@ -62,6 +63,23 @@ array-check: build/array/riesine_array.spice
 build/array/riesine_array.spice: scripts/gen_array.py
 	@mkdir -p build/array
 	$(PYTHON) scripts/gen_array.py $@
+
+# ------------------------------------------------------------------------------
+# String layout
+# ------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+array-layout: build/array/riesine_array.gds
+
+build/array/riesine_array.gds: scripts/draw_array.tcl
+	@mkdir -p build/array
+	ARRAY_OUT=build/array magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/array/draw.log 2>&1 \
+	  || { tail -20 build/array/draw.log; exit 1; }
+	@grep -h '^riesine_array:' build/array/draw.log
+
+array-plot: build/array/riesine_array.gds scripts/plot_array.py
+	$(PYTHON_EXE) scripts/plot_array.py $< doc/riesine_array.png
 
 # ------------------------------------------------------------------------------
 # Logic
