@@ -62,75 +62,8 @@ xbuffer vdd vss pd filtered sine sine ib_buf riesine_buffer
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
-* Estimates from the floorplan, removed as each leaf is drawn. The select
-* lines run about 60 um from the logic to the array.
-cw_sel0 sel0 vss 8f
-cw_sel1 sel1 vss 8f
-cw_sel2 sel2 vss 8f
-cw_sel3 sel3 vss 8f
-cw_sel4 sel4 vss 8f
-cw_sel5 sel5 vss 8f
-cw_sel6 sel6 vss 8f
-cw_sel7 sel7 vss 8f
-cw_sel8 sel8 vss 8f
-cw_sel9 sel9 vss 8f
-cw_sel10 sel10 vss 8f
-cw_sel11 sel11 vss 8f
-cw_sel12 sel12 vss 8f
-cw_sel13 sel13 vss 8f
-cw_sel14 sel14 vss 8f
-cw_sel15 sel15 vss 8f
-cw_sel16 sel16 vss 8f
-cw_sel17 sel17 vss 8f
-cw_sel18 sel18 vss 8f
-cw_sel19 sel19 vss 8f
-cw_sel20 sel20 vss 8f
-cw_sel21 sel21 vss 8f
-cw_sel22 sel22 vss 8f
-cw_sel23 sel23 vss 8f
-cw_sel24 sel24 vss 8f
-cw_sel25 sel25 vss 8f
-cw_sel26 sel26 vss 8f
-cw_sel27 sel27 vss 8f
-cw_sel28 sel28 vss 8f
-cw_sel29 sel29 vss 8f
-cw_sel30 sel30 vss 8f
-cw_sel31 sel31 vss 8f
-cw_sel32 sel32 vss 8f
-cw_seln0 seln0 vss 8f
-cw_seln1 seln1 vss 8f
-cw_seln2 seln2 vss 8f
-cw_seln3 seln3 vss 8f
-cw_seln4 seln4 vss 8f
-cw_seln5 seln5 vss 8f
-cw_seln6 seln6 vss 8f
-cw_seln7 seln7 vss 8f
-cw_seln8 seln8 vss 8f
-cw_seln9 seln9 vss 8f
-cw_seln10 seln10 vss 8f
-cw_seln11 seln11 vss 8f
-cw_seln12 seln12 vss 8f
-cw_seln13 seln13 vss 8f
-cw_seln14 seln14 vss 8f
-cw_seln15 seln15 vss 8f
-cw_seln16 seln16 vss 8f
-cw_seln17 seln17 vss 8f
-cw_seln18 seln18 vss 8f
-cw_seln19 seln19 vss 8f
-cw_seln20 seln20 vss 8f
-cw_seln21 seln21 vss 8f
-cw_seln22 seln22 vss 8f
-cw_seln23 seln23 vss 8f
-cw_seln24 seln24 vss 8f
-cw_seln25 seln25 vss 8f
-cw_seln26 seln26 vss 8f
-cw_seln27 seln27 vss 8f
-cw_seln28 seln28 vss 8f
-cw_seln29 seln29 vss 8f
-cw_seln30 seln30 vss 8f
-cw_seln31 seln31 vss 8f
-cw_seln32 seln32 vss 8f
-cw_dac      dac      vss 30f
+* Estimates from the floorplan, removed as each leaf is drawn. The array is
+* drawn, so its select lines, dac and refh carry the extracted wiring instead.
 cw_filtered filtered vss 20f
 cw_sine     sine     vss 60f
 cw_cosine   cosine   vss 20f
@@ -142,6 +75,5 @@ cw_ib_ota1  ib_ota1  vss 30f
 cw_ib_ota2  ib_ota2  vss 30f
 cw_ib_buf   ib_buf   vss 30f
 cw_pd       pd       vss 60f
-cw_refh     refh     vss 40f
 
 .ends riesine
