@@ -232,3 +232,35 @@ The filter bench reads the figures below, all schematic.
 The buffer loop bench reads 66.5, 75.1 and 57.4 degrees of phase margin at tt, slow and fast (58 to 76 degrees in section 4). The output offset is in section 37.
 
 This repair is held out of the schematic for now. With it the offset bench read -16.04 mV 3 sigma at -40 C (and -15.02 mV with an earlier state of it) against the 15 mV limit and -13.4 mV without it, so `output_offset`, a row already met, would be missed. The whole-circuit top bench has not been run with it. The top bench therefore still shows the fault at the fast corner (section 24), and the repair waits for offset margin in the buffer or OTA1.
+
+## XX. Array floorplan
+
+`riesine_array` is drawn by `scripts/draw_array.tcl` from the kit's Magic generators and measures 355.2 um by 188.2 um (66 859 um²). `doc/riesine_array.png` shows it, as written by `scripts/plot_array.py` from the built GDS.
+
+The 1000 string units (res_high_po, 5.73 um by 3.5 um) fill a 50 by 20 array at a pitch of 6.21 um by 8.18 um, every unit in the same orientation. A ring of 144 dummy units of the same size surrounds them, and every dummy pad is joined to `vss`, so LVS drops the dummies as shorted. The first 500 units climb the even rows and the last 500 come down the odd rows, and each row is a serpentine of 50 units with metal1 links between neighbouring pads. The two halves of the string therefore interleave row by row, and tap k lies next to tap 32 − k. The links from row to row run on metal3 tracks outside the dummy ring, with climbing links on the inner track and descending ones on the outer track.
+
+Each tap drops on metal3 down a column gap of its own to its transmission gate in the switch row under the array. A tap whose natural gap is taken moves along its pad row on metal2 to the nearest free gap. The switch row contains, from the array down, a substrate strip on `vss`, the 33 nfets, the `dac` bus on metal2, the 33 pfets and an n-well strip tied to `vdd`. The power-down switch is two 48-finger pfet_01v8 devices at the lower left, in an n-well on `refh` with a well tap on each side.
+
+The ports are labelled on metal at the cell's edges, as listed below.
+
+| Port | Layer | Place |
+|---|---|---|
+| refh, refl | metal2 | left edge |
+| pd | metal1 | bottom edge, left of the switch row |
+| sel0 to sel32, seln0 to seln32 | metal3 | bottom edge, beside each gate |
+| dac | metal2 | right edge |
+| vdd, vss | metal1 | right edge |
+
+For a linear gradient of 1 % of the unit value from the bottom row to the top row, the worst tap error computed from the placement (not simulated) is 0.072 % of span, against 0.132 % for the same string filled row after row. A gradient of 1 % along the rows gives 0.006 %. The taps bench does not model gradients, so these figures are not checked in CI.
+
+## XX. Power-down switch too far from its well tap
+
+The first drawing had one n-well tap strip, on the left side of the two 48-finger switch devices. Magic's full rules reported 42 LU.3 markers (P-diff more than 15 um from an N-tap) on the right-hand fingers, in `signoff run signoff/riesine_array.toml --only drc,lvs,pex` (a layout check, no corner). A second tap strip now runs down the right side of each device between its gate rails, tied to `refh` through the source bar, so no finger is more than about 12.3 um from a tap.
+
+## XX. Redrawn layout painted over the previous one
+
+After that change the same run reported `pd` and `refh` shorted in LVS. The drawing script's `load riesine_array` had read the earlier `riesine_array.mag` from `build/array`, and the new shapes were painted over the old ones, so the old gate rail of the switch touched the new well tap. The script now deletes its earlier outputs before it draws, and LVS then matched.
+
+## XX. Tap error of the extracted array
+
+`signoff run signoff/riesine_array.toml -j 2` gave SIGNOFF PASS with DRC (KLayout and Magic), LVS, capacitance extraction, the taps bench and the planted tap fault. The taps bench on the extracted array reads a worst tap error of −0.0545 % of span (3 sigma of 30 samples at tt, mean ± 3 sigma from −0.0545 % to +0.0425 %) against ±0.1 %. Through the models configuration, `signoff sim signoff/riesine.toml taps --corner tt` reads the same −0.0545 % from the extracted array, and with `--schematic` it reads −0.0573 % (mean ± 3 sigma from −0.0573 % to +0.0290 %), close to section 1. The extraction carries capacitance only, so wire resistance in the taps is not modelled. The extracted wiring on `dac` is 60 fF, within the 0.25 pF that the node may carry. The planted fault truncates the tap counts in the drawing script, which moves 16 of the 33 taps one unit along the string, and LVS refuses it.
