@@ -264,3 +264,20 @@ After that change the same run reported `pd` and `refh` shorted in LVS. The draw
 ## XX. Tap error of the extracted array
 
 `signoff run signoff/riesine_array.toml -j 2` gave SIGNOFF PASS with DRC (KLayout and Magic), LVS, capacitance extraction, the taps bench and the planted tap fault. The taps bench on the extracted array reads a worst tap error of −0.0545 % of span (3 sigma of 30 samples at tt, mean ± 3 sigma from −0.0545 % to +0.0425 %) against ±0.1 %. Through the models configuration, `signoff sim signoff/riesine.toml taps --corner tt` reads the same −0.0545 % from the extracted array, and with `--schematic` it reads −0.0573 % (mean ± 3 sigma from −0.0573 % to +0.0290 %), close to section 1. The extraction carries capacitance only, so wire resistance in the taps is not modelled. The extracted wiring on `dac` is 60 fF, within the 0.25 pF that the node may carry. The planted fault truncates the tap counts in the drawing script, which moves 16 of the 33 taps one unit along the string, and LVS refuses it.
+
+## XX. Power-down current after both entries
+
+The top bench at the fast corner again enters power-down from operation 56 us after release and holds it for 32 us, and it reads the supply over the last 2 us of both power-down phases (`ipd_first_ua`, `ipd_reentry_ua`). `ipd_ua` is the larger of the two. The phase adds about 14 CPU-minutes to the fast run (section 24), so `minutes` is now 130.
+
+## XX. Simulator options against the top bench's cost
+
+Before the logic-alone qualification of the bench clock was complete, three option sets were compared on a short top run at tt: 2 us of power-down and 8 us of operation after release, the 56 us bench with only `t_active` changed, and ngspice's `rusage all`. The runs shared the 8 cores with eight to twelve other runs.
+
+| Options | CPU s | Time points | Rejected | Iterations | Load time (s) |
+|---|---|---|---|---|---|
+| `klu` (the bench as it is) | 366 | 4602 | 408 | 20662 | 264 |
+| `klu method=gear` | 485 | 5666 | 703 | 27411 | 360 |
+| `klu bypass=1` | 276 | 4508 | 385 | 18275 | 189 |
+| `klu bypass=1 abstol=1e-11 vntol=1e-5` | 259 | 4523 | 387 | 17837 | 176 |
+
+Each run compared 37 or 38 clocks with the RTL, all of them in the wait on tap 16, and read no difference. Gear costs a third more, as in the tool notes. Device bypass saves a quarter of the time here, mostly in the load of the logic's transistors, which is more than the 5 % of section 24 over a run of the logic alone. A bypass setting is not qualified until the logic-alone bench reads no error with it at every corner.
