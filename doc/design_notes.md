@@ -119,6 +119,11 @@ The runs so far are listed below. CPU time is ngspice's analysis time, with five
 | Corner | Run | token_errors | count_errors | Rail dip (mV) | CPU s | CPU s per us |
 |---|---|---|---|---|---|---|
 | tt | 18 us (77 clocks), `t_run` set to 16 us | 0 | 0 | 73.8 | 913 | 50.7 |
+| tt | 92 us (457 clocks) | 0 | 0 | 90.8 | 4036 | 42.9 |
+| slow | 92 us (457 clocks) | 0 | 0 | 69.5 | 4940 | 52.6 |
+| fast | 92 us (457 clocks) | 0 | 0 | 132.8 | 3870 | 41.2 |
+
+The three 92 us runs were made with `make -j3 logic-qualify` on the netlist of section 22 and the bench clock of `benches/bench_clock.spice` (a time point every 0.25 ns through each rise and every 0.5 ns to 5 ns after it), so that setting is qualified at the three corners. The largest rail dip, 133 mV at fast, leaves the switched rail above 1.84 V.
 
 ## 24. Top bench cost and the settled period
 
