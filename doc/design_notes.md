@@ -123,7 +123,7 @@ The runs so far are listed below. CPU time is ngspice's analysis time, with five
 | slow | 92 us (457 clocks) | 0 | 0 | 69.5 | 4940 | 52.6 |
 | fast | 92 us (457 clocks) | 0 | 0 | 132.8 | 3870 | 41.2 |
 
-The three 92 us runs were made with `make -j3 logic-qualify` on the netlist of section 22 and the bench clock of `benches/bench_clock.spice` (a time point every 0.25 ns through each rise and every 0.5 ns to 5 ns after it), so that setting is qualified at the three corners. The largest rail dip, 133 mV at fast, leaves the switched rail above 1.84 V.
+The three 92 us runs were made with `make -j3 logic-qualify` on the netlist of section 22 and the bench clock of `benches/bench_clock.spice` (a time point every 0.25 ns through each rise and every 0.5 ns to 5 ns after it), so that setting is qualified at the three corners. From 5 us on, the switched rail sat at a median of 1.77, 1.60 and 1.92 V and fell no lower than 1.71, 1.55 and 1.85 V at tt, slow and fast.
 
 ## 24. Top bench cost and the settled period
 
