@@ -31,9 +31,10 @@ xloado  first  mirror vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=48   l=4    ad=13
 * ------------------------------------------------------------------------------
 * The hvt switch blocks the leakage of the lvt output device in power-down
 * (about 2 uA alone at ff, 1.98 V, 125 C).
-xswitch rail   pd     vdd   vdd  sky130_fd_pr__pfet_01v8_hvt w=20   l=0.15 ad=5.8   as=5.8   pd=40.58  ps=40.58  $ under 20 mV drop at 60 uA, slow corner
+xswitch rail   runb   vdd   vdd  sky130_fd_pr__pfet_01v8_hvt w=20   l=0.15 ad=5.8   as=5.8   pd=40.58  ps=40.58  $ under 20 mV drop at 60 uA, slow corner
 xout    out    first  rail  vdd  sky130_fd_pr__pfet_01v8_lvt w=160  l=0.7  ad=46.4  as=46.4  pd=320.58 ps=320.58 $ gm 0.6 to 0.9 mS, Vsg tracks the mirror
-xsink   out    nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=88   l=1    ad=25.52 as=25.52 pd=176.58 ps=176.58 $ 22 units, 48 uA class A
+xsink   out    nbias  sks   vss  sky130_fd_pr__nfet_01v8     w=88   l=1    ad=25.52 as=25.52 pd=176.58 ps=176.58 $ 22 units, 48 uA class A
+xsinksw sks    run    vss   vss  sky130_fd_pr__nfet_01v8     w=20   l=0.15 ad=5.8   as=5.8   pd=40.58  ps=40.58  $ about 1 mV drop at 48 uA
 
 * ------------------------------------------------------------------------------
 * Miller compensation
@@ -53,5 +54,24 @@ xoffib  ib     pdb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.
 xoffmr  mirror pdb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ holds gates only
 xofffs  first  pdb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ holds gates only
 xoffnb  nbias  pd     vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ holds gates only
+
+* ------------------------------------------------------------------------------
+* Start
+* ------------------------------------------------------------------------------
+* Until run, about 3 us after release, the output stage is off and first is
+* tied to mirror, so at run both output devices and the loop start on one
+* edge with first at its working level. Started with the bias, the sink came
+* on while first was still slewing down from vdd and pulled the output 100 to
+* 150 mV low.
+xlatep  late   pdb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.12  as=0.12  pd=1.42   ps=1.42   $ precharge in power-down, minimum
+xlaten  late   nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.12  as=0.12  pd=1.42   ps=1.42   $ about 0.1 uA from the bias
+xlatec  late   vss               sky130_fd_pr__cap_mim_m3_1  w=10   l=10   $ about 0.2 pF
+xrun1p  late1  late   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.12  as=0.12  pd=1.42   ps=1.42   $ logic, minimum
+xrun1n  late1  late   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12  as=0.12  pd=1.42   ps=1.42
+xrun2p  runb   late1  vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xrun2n  runb   late1  vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42   ps=1.42
+xrun3p  run    runb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ drives the output switches
+xrun3n  run    runb   vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.29  as=0.29  pd=2.58   ps=2.58
+xtie    first  run    mirror vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ lvt to pass 1 V at ss and -40 C
 
 .ends riesine_buffer

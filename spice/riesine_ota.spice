@@ -49,7 +49,11 @@ xrn       s2      vg      cm      cm    sky130_fd_pr__pfet_01v8_lvt w=16    l=8 
 * The replica holds vg a fixed source-gate voltage below cm, so the triode
 * resistance does not move with the input common mode.
 xrep      vg      vg      cm      cm    sky130_fd_pr__pfet_01v8_lvt w=2     l=8     ad=0.58   as=0.58   pd=4.58   ps=4.58   $ low overdrive keeps vg off vss
-xsrep     vg      nb      vss     vss   sky130_fd_pr__nfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 0.25 uA
+xsrep     vg      nr      vss     vss   sky130_fd_pr__nfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 0.25 uA
+* The replica sink has a mirror of its own, so the start current into nb does
+* not pull vg down and starve the roots.
+xpnr      nr      ib      vdd     vdd   sky130_fd_pr__pfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58  $ 0.25 uA, the same unit as xpnb
+xnnr      nr      nr      vss     vss   sky130_fd_pr__nfet_01v8     w=10    l=8     ad=2.9    as=2.9    pd=20.58  ps=20.58
 
 * ------------------------------------------------------------------------------
 * Root diodes at the core current
@@ -144,9 +148,9 @@ xq889o4   k889q     q889    vdd       vdd   sky130_fd_pr__pfet_01v8     w=4     
 * 4 pF and 2 pF. The flip runs at 565 nA, so 200 um2 units keep the mirror
 * poles above 1 MHz and the output mirror under 1 mV of offset.
 xkfn0     out       s889    kfn_1     vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58  $ two switches in series give the AND of the selects
-xkfn1     kfn_1     s89     kfn       vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xkfn1     kfn_1     s89run  kfn       vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
 xkfp0     out       s889b   kfp_1     vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58  $ p+ drain on out, same area as xkfn0
-xkfp1     kfp_1     s89b    kfp       vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xkfp1     kfp_1     s89runb kfp       vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
 xnfa0     kfn       gfa     vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58  $ half of the root, unit 4/10
 xnfa1     kfn       gfa     vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
 xnfa2     kfn       gfa     vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=10    ad=1.16   as=1.16   pd=8.58   ps=8.58
@@ -324,8 +328,63 @@ xoq8x     q8x     s8b     vss     vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1 
 * ------------------------------------------------------------------------------
 xzib      ib      pdb     vdd     vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xznb      nb      pd      vss     vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-xzvg      vg      pdb     vdd     vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xznr      nr      pd      vss     vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ holds gates only
+xzvg      vg      pd      vss     vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ triode devices start on
 xzdn1     dn1     pd      vss     vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xzdn2     dn2     pd      vss     vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* ------------------------------------------------------------------------------
+* Start-up hold
+* ------------------------------------------------------------------------------
+* From power-down until nb, the roots and the fast flip carry current, out is
+* tied to inp and the fast path output is open, so the filter wakes at the
+* input level whatever the bias does meanwhile.
+xhtail0   hold      ib      htail     vdd   sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58  $ about 15 nA tail copy
+xhtail1   htail     ib      vdd       vdd   sky130_fd_pr__pfet_01v8     w=1     l=20    ad=0.29   as=0.29   pd=2.58   ps=2.58
+xhroot1   hold      dn1     hflip     vss   sky130_fd_pr__nfet_01v8     w=0.42  l=2     ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ small, since gate area on dn1 and dn2 raises the fsel 3 peaking
+xhroot2   hold      dn2     hflip     vss   sky130_fd_pr__nfet_01v8     w=0.42  l=2     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xhflip    hflip     flipok  hnb       vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58  $ switch only
+xhsel0    hflip     s889b   hnb       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ no flip check off the fast path
+xhsel1    hflip     s89b    hnb       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xhnb      hnb       nb      vss       vss   sky130_fd_pr__nfet_01v8     w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58  $ passes the root copies only once nb is up
+xhset     hold      pdb     vdd       vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ precharge in power-down, minimum
+xhcap     hold      vss     sky130_fd_pr__cap_mim_m3_1  w=6.5   l=6.5   $ about 85 fF, so hold falls over 3 to 4 us
+xhinvp    holdb     hold    vdd       vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=4     ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ weak pull-up, switches near 0.6 V
+xhinvn    holdb     hold    vss       vss   sky130_fd_pr__nfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58  $ strong pull-down against xhinvp
+xhbufp    holdd     holdb   vdd       vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ logic, minimum
+xhbufn    holdd     holdb   vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xhn       out       holdd   inp       vss   sky130_fd_pr__nfet_01v8_lvt w=4     l=0.5   ad=1.16   as=1.16   pd=8.58   ps=8.58  $ lvt and wide to pass 0.9 V at ss and -40 C
+xhp       out       holdb   inp       vdd   sky130_fd_pr__pfet_01v8     w=5.5   l=0.5   ad=1.595  as=1.595  pd=11.58  ps=11.58  $ plain p+ of this size balances the lvt n+ leakage on out at 125 C
+
+* The fast path output switches stay open while held and close when hold
+* passes about 1 V, about 1 us before the hold switch opens, so the step of
+* the mirror drains returning to their working levels goes into dac while the
+* filter nodes are still tied to it. A third switch in series added enough
+* resistance to raise the fsel 3 peaking by 0.17 dB at fast, so the existing
+* switch is gated instead.
+xhnearp   hnear     hold    hnearh    vdd   sky130_fd_pr__pfet_01v8_lvt w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58  $ strong lvt pull-up, switches near 1 V
+xhnears   hnearh    pd      vdd       vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58  $ blocks the lvt leakage in power-down (0.2 uA each at ff and 125 C)
+xhnearn   hnear     hold    vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=4     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xhfarp    hfar      hnear   vdd       vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ logic, minimum
+xhfarn    hfar      hnear   vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xs89n0    s89run    s89b    vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ logic, minimum
+xs89n1    s89run    hfar    vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xs89p0    s89h      s89b    vdd       vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58  $ series pull-ups drive the output switch gates
+xs89p1    s89run    hfar    s89h      vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xs89ip    s89runb   s89run  vdd       vdd   sky130_fd_pr__pfet_01v8     w=1     l=0.5   ad=0.29   as=0.29   pd=2.58   ps=2.58
+xs89in    s89runb   s89run  vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+* The fast flip starts from vdd and lags the roots by about 2 us, so on the
+* fast path the hold also waits for it.
+xfcopy    flipok    qf      vdd       vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=2     ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ small, since gate area on qf raises the fsel 3 peaking
+xfsink    flipok    dn2     vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=4     ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ about half the flip copy
+xfclr     flipok    pd      vss       vss   sky130_fd_pr__nfet_01v8     w=0.42  l=1     ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ clears the check in power-down, minimum
+
+* Start current into nb. nb comes up microseconds after the tails on its own,
+* and the tails then lift s1, s2 and through the pair g1, g2, which kicks the
+* inputs. The source follower fades the current out while hold falls through
+* about 1.2 V, so nb has settled again before the switch opens.
+xkick0    kick      pd      vdd       vdd   sky130_fd_pr__pfet_01v8     w=0.42  l=15    ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ 0.4 to 1.1 uA, off in power-down
+xkick1    kick      hold    nb        vss   sky130_fd_pr__nfet_01v8     w=1     l=1     ad=0.29   as=0.29   pd=2.58   ps=2.58  $ follower, off once hold falls to about 1.2 V
 
 .ends riesine_ota
