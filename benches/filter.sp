@@ -5,6 +5,7 @@ riesine filter bench
 
 .include ../spice/riesine_ota.spice
 .include ../spice/riesine_biquad.spice
+.include ../spice/riesine_buffer.spice
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -18,6 +19,8 @@ vdd3   vdd3 0   {vdd}
 vddl   vddl 0   {vdd}
 vddp   vddp 0   {vdd}
 vddg   vddg 0   {vdd}
+vddb   vddb 0   {vdd}
+vel    el   0   0.9
 
 ib10   ib10 0   1u
 ib20   ib20 0   1u
@@ -29,33 +32,52 @@ ib13   ib13 0   1u
 ib23   ib23 0   1u
 ib1l   ib1l 0   1u
 ib2l   ib2l 0   1u
+ibb0   ibb0 0   2u
+ibb1   ibb1 0   2u
+ibb2   ibb2 0   2u
+ibb3   ibb3 0   2u
 
 * ------------------------------------------------------------------------------
 * One biquad per setting, driven through the worst tap impedance
 * ------------------------------------------------------------------------------
+* Each biquad drives an output buffer into the electrode load, with the
+* macro's 20 fF wire estimate on its output. The response is read at the
+* biquad output (outN).
 vin0   src0 0   dc 0.9 ac 1
 rs0    src0 dac0 70k
 cd0    dac0 0   0.25p
 xq0    vdd0 vss vss vss vss ib10 ib20 dac0 out0 riesine_biquad
-cl0    out0 0   50f
+cw0    out0 0   20f
+xb0    vddb vss vss out0 sine0 sine0 ibb0 riesine_buffer
+rl0    sine0 el  20k
+cl0    sine0 el  100p
 
 vin1   src1 0   dc 0.9 ac 1
 rs1    src1 dac1 70k
 cd1    dac1 0   0.25p
 xq1    vdd1 vss vss hi  vss ib11 ib21 dac1 out1 riesine_biquad
-cl1    out1 0   50f
+cw1    out1 0   20f
+xb1    vddb vss vss out1 sine1 sine1 ibb1 riesine_buffer
+rl1    sine1 el  20k
+cl1    sine1 el  100p
 
 vin2   src2 0   dc 0.9 ac 1
 rs2    src2 dac2 70k
 cd2    dac2 0   0.25p
 xq2    vdd2 vss vss vss hi  ib12 ib22 dac2 out2 riesine_biquad
-cl2    out2 0   50f
+cw2    out2 0   20f
+xb2    vddb vss vss out2 sine2 sine2 ibb2 riesine_buffer
+rl2    sine2 el  20k
+cl2    sine2 el  100p
 
 vin3   src3 0   dc 0.9 ac 1
 rs3    src3 dac3 70k
 cd3    dac3 0   0.25p
 xq3    vdd3 vss vss hi  hi  ib13 ib23 dac3 out3 riesine_biquad
-cl3    out3 0   50f
+cw3    out3 0   20f
+xb3    vddb vss vss out3 sine3 sine3 ibb3 riesine_buffer
+rl3    sine3 el  20k
+cl3    sine3 el  100p
 
 * ------------------------------------------------------------------------------
 * Bank switch leakage and power-down current
@@ -115,6 +137,7 @@ echo "bank_leak_na = $&bank_leak_na"
 * ------------------------------------------------------------------------------
 * Response and gm
 * ------------------------------------------------------------------------------
+save v(out0) v(out1) v(out2) v(out3) i(vo08) i(vo10)
 ac dec 40 1 20meg
 let gm08_ns = 1e9*real(i(vo08)[0])
 let gm10_ns = 1e9*real(i(vo10)[0])
