@@ -47,9 +47,15 @@ xd2p   big   fsel0 vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0
 xd1n   big   fsel1 m1    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
 xd2n   m1    fsel0 vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
-* Fast banks for fsel 3
-xg1p   fast  big   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xg1n   fast  big   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+* Middle banks for fsel 1 and 2
+xe1p   midb  fsel1 e1    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xe2p   e1    fsel0 vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xe3p   midb  big   vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xe1n   midb  big   e2    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xe2n   e2    fsel1 vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xe3n   e2    fsel0 vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
+xe4p   mid   midb  vdd   vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.5 ad=0.29  as=0.29  pd=2.58  ps=2.58
+xe4n   mid   midb  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
 * Transconductors
@@ -61,22 +67,37 @@ xota2  vdd vss pd pdb ib2 c1 out out s889 s889b s89 s89b s8 s8b riesine_ota
 * Capacitor banks
 * ------------------------------------------------------------------------------
 * Top plates (c0) stay on the signal nodes and every switch sits at the bottom
-* plate, so no switch drain loads c1.
-xc1fix c1  vss  sky130_fd_pr__cap_mim_m3_1 w=22.2  l=22.2   $ 1 pF
-xc1ba  c1  bc1  sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55  $ 3 x 3 pF
-xc1bb  c1  bc1  sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55
-xc1bc  c1  bc1  sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55
-xc2fix out vss  sky130_fd_pr__cap_mim_m3_1 w=14.05 l=14.05  $ 0.5 pF less the out parasitics
-xc2ba  out bc2  sky130_fd_pr__cap_mim_m3_1 w=27.2  l=27.2   $ 3 x 1.5 pF
-xc2bb  out bc2  sky130_fd_pr__cap_mim_m3_1 w=27.2  l=27.2
-xc2bc  out bc2  sky130_fd_pr__cap_mim_m3_1 w=27.2  l=27.2
-xc1f   c1  bf1  sky130_fd_pr__cap_mim_m3_1 w=38.55 l=38.55  $ 3 pF, 4 pF in all with the fast path
-xc2f   out bf2  sky130_fd_pr__cap_mim_m3_1 w=27.2  l=27.2   $ 1.5 pF
+* plate, so no switch drain loads c1. Every c1 bank is two copies of its c2
+* plate. fsel 3 runs on the fixed plates alone.
+xc1f0  c1  d1a  sky130_fd_pr__cap_mim_m3_1 w=37.5  l=37.5   $ 2 x 2.835 pF, fsel 3
+xc1f1  c1  d1b  sky130_fd_pr__cap_mim_m3_1 w=37.5  l=37.5
+xc1b0  c1  bc1  sky130_fd_pr__cap_mim_m3_1 w=28.35 l=28.35  $ 2 x 1.625 pF, fsel 0 to 2
+xc1b1  c1  bc1  sky130_fd_pr__cap_mim_m3_1 w=28.35 l=28.35
+xc1m0  c1  bm1  sky130_fd_pr__cap_mim_m3_1 w=26.68 l=26.68  $ 2 x 1.44 pF, fsel 1 and 2
+xc1m1  c1  bm1  sky130_fd_pr__cap_mim_m3_1 w=26.68 l=26.68
+xc1t0  c1  bt1  sky130_fd_pr__cap_mim_m3_1 w=19.72 l=19.72  $ 2 x 0.79 pF, fsel 0 and 2
+xc1t1  c1  bt1  sky130_fd_pr__cap_mim_m3_1 w=19.72 l=19.72
+xc2f   out d2   sky130_fd_pr__cap_mim_m3_1 w=36.83 l=36.83  $ 2.835 pF less the out parasitics
+xc2b   out bc2  sky130_fd_pr__cap_mim_m3_1 w=28.35 l=28.35
+xc2m   out bm2  sky130_fd_pr__cap_mim_m3_1 w=26.68 l=26.68
+xc2t   out bt2  sky130_fd_pr__cap_mim_m3_1 w=19.72 l=19.72
+
+* Each fixed plate returns through its own resistor. Its lead near 200 kHz
+* cancels part of the OTA excess phase and keeps the fsel 3 peaking near
+* 0.5 dB at ff. Below 20 kHz it has no effect.
+xrd1a  d1a vss  vss  sky130_fd_pr__res_high_po w=1 l=140  $ about 45 kOhm
+xrd1b  d1b vss  vss  sky130_fd_pr__res_high_po w=1 l=140
+xrd2   d2  vss  vss  sky130_fd_pr__res_high_po w=1 l=140
 
 * Bank switches are long so that each leaks under 0.1 nA off at ff and 125 C.
+* The small banks follow fsel0 low (fsel 0 and 2), so at fsel 0 only one bank
+* per node floats. A floating plate leaks to vss at 125 C and, with two per
+* node, took the 200 Hz setting 6 % lower at ff.
 xsw1   bc1 big  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw2   bc2 big  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsw3   bf1 fast vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xsw4   bf2 fast vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw3   bm1 mid  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw4   bm2 mid  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw5   bt1 f0b  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw6   bt2 f0b  vss  vss  sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends riesine_biquad

@@ -232,3 +232,48 @@ The filter bench reads the figures below, all schematic.
 The buffer loop bench reads 66.5, 75.1 and 57.4 degrees of phase margin at tt, slow and fast (58 to 76 degrees in section 4). The output offset is in section 37.
 
 This repair is held out of the schematic for now. With it the offset bench read -16.04 mV 3 sigma at -40 C (and -15.02 mV with an earlier state of it) against the 15 mV limit and -13.4 mV without it, so `output_offset`, a row already met, would be missed. The whole-circuit top bench has not been run with it. The top bench therefore still shows the fault at the fast corner (section 24), and the repair waits for offset margin in the buffer or OTA1.
+
+## XX. Cutoff settings off their names on one shared bank
+
+With the fixed 1 pF and 0.5 pF, one 9 pF and 4.5 pF bank for fsel 0 to 2 and a 3 pF and 1.5 pF bank for fsel 3, the filter bench read the 20 kHz setting at 25.3 kHz at tt and 27.9 kHz at slow, the 2 kHz setting at 2530 Hz at slow and the 200 kHz setting at 304 to 346 kHz over the three corners (schematic). The three divided paths miss their nominal gm by different factors, so at tt the 200 Hz, 2 kHz and 20 kHz settings read 8 %, 15 % and 27 % high on the same capacitance, and no single bank size centres all three. The banks now nest. fsel 3 runs on the fixed plates alone, and the lower settings add a large bank (fsel 0 to 2), a middle bank (fsel 1 and 2) and a small bank (fsel 0 and 2). Every c1 bank is two copies of its c2 plate, so C1 = 2 C2 holds in every setting, and the fixed c2 plate is 0.1 pF short of half the fixed c1 plates for the parasitics of `out`. The MIM area grows by 3 % (9882 against 9594 um² of plate).
+
+The capacitance in each setting is given below (drawn MIM, c2 is half of c1 less 0.1 pF).
+
+| fsel | Banks on | C1 |
+|---|---|---|
+| 0 | fixed, large, small | 10.50 pF |
+| 1 | fixed, large, middle | 11.80 pF |
+| 2 | fixed, large, middle, small | 13.38 pF |
+| 3 | fixed | 5.67 pF |
+
+## XX. fsel 3 peaking without the bank switch resistance
+
+The first nested bank put the 200 kHz setting on 6.8 pF and 3.3 pF of fixed plates. Its cutoff fell from 317 kHz to 179 kHz, but its peaking rose from 0.46 dB to 0.77 dB (filter deck with per-setting figures, tt). In the old bank 3 pF of the 4 pF on c1 sat behind a 0.42/8 um switch, and the phase lead of that resistance near the cutoff hid part of the OTA excess phase. Each fixed plate now returns to vss through its own res_high_po resistor. With 30 kOhm the fsel 3 peaking read 0.83 dB at fast, and with 45 kOhm it reads 0.58 dB (the same deck, fast). The resistor adds a zero to each integrator as well as damping, so the lag at 39 kHz stays where the capacitance puts it (22.19 degrees at fast with either resistor).
+
+## XX. Two idle banks per node at fsel 0
+
+The next state had a middle bank for fsel 1 and 2 and a top bank for fsel 2 alone, so two banks per node floated at fsel 0. The 200 Hz setting then read 154.1 Hz at fast against 205.8 Hz at tt (filter bench), 6 % below the 164.2 Hz that the old bank gave when scaled by the same capacitance (filter deck, fast). A floating bottom plate returns to vss through the junction and channel of its off switch, a few nS at 125 C, which is close to the admittance of a 1 pF to 3 pF bank at 100 to 200 Hz, so part of the idle capacitance still loads the 8.9 nS integrators and the passband droops below the cutoff. Two switches in series in place of each of those switches moved the figure only to 155.4 Hz. The small bank now follows fsel0 low, so at fsel 0 one bank per node floats, as in the old bank, and the setting reads 164.1 Hz at fast.
+
+## XX. Cutoff settings with the buffer as the filter load
+
+The filter bench now loads each biquad with the output buffer (its own 2 uA bias, the electrode load of 20 kOhm and 100 pF to 0.9 V) and the 20 fF wire estimate of the top level, in place of 50 fF, and reads the response at the biquad output. With the old banks this moved the 200 kHz setting from 315.8 kHz to 317.0 kHz and the peaking from 0.439 dB to 0.463 dB at tt, and left the other settings within 0.1 %.
+
+The filter bench reads the figures below with the nested banks, all schematic. The 25 % window of each setting is 150 to 250 Hz, 1.5 to 2.5 kHz, 15 to 25 kHz and 150 to 250 kHz.
+
+| Corner | Peaking | fc200_hz | fc2k_hz | fc20k_hz | fc200k_hz | bank_leak_na |
+|---|---|---|---|---|---|---|
+| tt | 0.242 dB | 205.9 | 1910 | 19092 | 192.3 k | 0.0010 |
+| slow | 0.118 dB | 228.8 | 2106 | 21180 | 199.9 k | 0.0010 |
+| fast | 0.550 dB | 164.1 | 1782 | 17975 | 190.7 k | 0.0986 |
+
+The margins to the window over the three corners are 9.4 % and 9.3 % (200 Hz, low and high side), 18.8 % and 18.7 % (2 kHz), 19.8 % and 18.0 % (20 kHz) and 27.1 % and 25.1 % (200 kHz). The 200 Hz setting spreads the most, because its fast corner carries the leakage of the idle banks (section above).
+
+The lower 200 kHz setting adds lag at 39.06 kHz. The filter deck, run with the old and the nested banks and the buffer load, reads the phase of the fsel 3 biquad output at 39.0625 kHz as given below (schematic). The last top bench readings of `cosine_lag` plus this change give an estimate of the new lag. The top bench was not run with the nested banks.
+
+| Corner | Old banks | Nested banks | Change | `cosine_lag` before | Estimate |
+|---|---|---|---|---|---|
+| tt | 14.66 deg | 20.85 deg | +6.2 deg | 18.3 deg | 24.5 deg |
+| slow | 13.47 deg | 19.14 deg | +5.7 deg | 17.3 deg | 23.0 deg |
+| fast | 15.75 deg | 22.47 deg | +6.7 deg | 23.7 deg | 30.4 deg |
+
+The estimate stays inside the specification's 8 to 35 degrees, with 4.6 degrees of margin at fast.
