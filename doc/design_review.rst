@@ -118,11 +118,11 @@ The table lists every finding with its covering run and its result so far.
        mirror gates that float and stay charged after entry from operation.
      - serious
      - Every mirror gate is driven to its off rail in power-down.
-     - ``top`` at fast (ipd_ua after the first entry); the re-entry reading
-       is not run (R17)
-     - One run of the longer sequence at fast read 0.279 uA 30 us after a
-       re-entry from operation (before the R19 changes). The CI bench reads
-       the first entry only.
+     - ``top`` at fast (ipd_ua, the larger of the readings after the first
+       entry and after the re-entry)
+     - One run of the longer sequence at fast read 0.274 uA after the first
+       entry and 0.279 uA 30 us after a re-entry from operation (before the
+       R19 changes). The CI bench reads both again (R17).
    * - R14
      - The logic alone at tt on an ideal rail miscounts under most simulator
        settings, and the mapped divider ``step`` (one nor4_1 on 42 inputs)
@@ -138,8 +138,8 @@ The table lists every finding with its covering run and its result so far.
      - No limit violation at any of the three Liberty corners. ``top`` read
        token_errors 0 over 337 clocks at tt, slow and fast (runs of the
        68 us sequence) and over 277 clocks at every corner in the clean-clone
-       CI run of the 56 us sequence. The logic-alone bench has run 18 us at tt (0 errors);
-       its three full runs have not been made.
+       CI run of the 56 us sequence. The logic-alone bench read 0 token
+       and 0 count errors over 457 clocks (92 us) at tt, slow and fast.
    * - R15
      - One top run takes more than 50 CPU-minutes, and exact logic costs
        about twice as much per simulated microsecond.
@@ -155,26 +155,32 @@ The table lists every finding with its covering run and its result so far.
    * - R16
      - The 20 kHz and 200 kHz settings read 25.3 kHz and 317 kHz at tt.
      - serious
-     - Not repaired yet.
-     - ``filter``
-     - Open.
+     - Nested capacitor banks give C1 of 5.67, 10.5, 11.8 and 13.38 pF for
+       the 200 kHz, 200 Hz, 2 kHz and 20 kHz settings, with C1 = 2 C2 in
+       each, and each fixed plate returns to vss through 45 kOhm.
+     - ``filter`` at every corner
+     - Met. 192.3 / 199.9 / 190.7 kHz, 19.09 / 21.18 / 17.98 kHz,
+       1910 / 2106 / 1782 Hz and 205.9 / 228.8 / 164.1 Hz at tt / slow /
+       fast, peaking at most 0.55 dB.
    * - R17
      - The table said that the top bench reads both power-down entries, but
        it read only the re-entry.
      - serious
-     - The table now says what is run. The top bench reads the first entry
-       from a dead rail after 32 us at the fast corner. The second entry from
-       operation is not run, because it adds about 14 CPU-minutes to the
-       longest run.
+     - The top bench at the fast corner reads the first entry from a dead
+       rail after 32 us and the re-entry from operation after 32 us, and
+       ``ipd_ua`` is the larger.
      - ``top`` at fast (ipd_ua)
      - The 68 us sequence at fast read 0.274 uA after the first entry and
        0.279 uA after the re-entry (schematic, before the R19 changes).
    * - R18
      - The filter bench loads the biquad with 50 fF instead of the buffer.
      - serious
-     - Not repaired yet.
+     - Each biquad of the filter bench drives its own output buffer into
+       20 kOhm parallel 100 pF, with a 20 fF wire estimate on its output.
      - ``filter``
-     - Open.
+     - Done. With the old banks at tt the buffer load moved the 200 kHz
+       setting from 315.8 to 317.0 kHz and the peaking from 0.439 to
+       0.463 dB.
    * - R19
      - After a long power-down at ff and 125 C the filter nodes leak up to
        near vdd and the OTAs have no gm until the bias settles, so the first
