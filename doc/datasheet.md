@@ -28,20 +28,20 @@ Each block is one subcircuit in `spice/`. The table below gives its main sizes a
 |---|---|---|
 | riesine_array | 1000 units of 5.73 by 3.5 um (about 271 kOhm at tt), 33 lvt transmission gates onto `dac`, a 480 um pfet_01v8 power-down switch at `refh` with its n-well on `refh` | taps |
 | riesine_ota | nfet_01v8_lvt followers into a PMOS pair with triode degeneration whose gate follows the pair's common source, current division for 8.9, 89 and 889 nS, and a separate fast path of about 4.4 uS for the 200 kHz setting | filter |
-| riesine_biquad | OTA1 and OTA2, cap_mim_m3_1 banks switched at their ground-side plate, fsel decode | filter, offset |
+| riesine_biquad | OTA1 and OTA2, nested cap_mim_m3_1 banks switched at their ground-side plate, fsel decode | filter, offset |
 | riesine_buffer | nfet_01v8_lvt input pair, 160 um lvt output device under a pfet_01v8_hvt power-down switch, 3.8 pF Miller capacitor with a 32 kOhm zero resistor | buffer_loop |
 | riesine_bias | nfet_01v8 mirror of `ibias`, 1 uA to each OTA and 2 uA to the buffer | buffer_loop |
 | riesine_logic | 14-bit divider, 33-tap ring and slope from `rtl/riesine_logic.sv`, 295 sky130_fd_sc_hd cells after buffering to the library's slew and load limits | logic, top |
 | riesine | 5 um pfet_01v8_hvt header and 9.1 pF of decoupling on the logic rail, release synchroniser, cosine clamp, wire loads | top |
 
-The filter settings are given below. The 200 kHz setting has its own path and banks because the 889 nS path cannot be both fast and well matched at its current.
+The filter settings are given below. The 200 kHz setting has its own fast path because the 889 nS path cannot be both fast and well matched at its current. The capacitor banks nest, so the 200 kHz setting uses the fixed plates alone and each lower setting adds banks, with C1 twice C2 in every setting. The cutoffs are from the filter testbench with each biquad driving the output buffer and the electrode load.
 
-| fsel | Cutoff | Transconductance | C1, C2 | Cutoff at tt (filter) |
+| fsel | Cutoff | Transconductance | C1, C2 | Cutoff at tt, slow, fast (filter) |
 |---|---|---|---|---|
-| 0 | 200 Hz | 8.9 nS | 10 pF, 5 pF | 217 Hz |
-| 1 | 2 kHz | 89 nS | 10 pF, 5 pF | 2.30 kHz |
-| 2 | 20 kHz | 889 nS nominal, 982 nS at tt | 10 pF, 5 pF | 25.3 kHz |
-| 3 | 200 kHz | about 4.4 uS | 4 pF, 2 pF | 317 kHz |
+| 0 | 200 Hz | 8.9 nS | 10.5 pF, 5.25 pF | 205.9, 228.8, 164.1 Hz |
+| 1 | 2 kHz | 89 nS | 11.8 pF, 5.9 pF | 1.910, 2.106, 1.782 kHz |
+| 2 | 20 kHz | 889 nS nominal, 982 nS at tt | 13.38 pF, 6.69 pF | 19.09, 21.18, 17.98 kHz |
+| 3 | 200 kHz | about 4.4 uS | 5.67 pF, 2.84 pF | 192.3, 199.9, 190.7 kHz |
 
 ## 4. Power-down and Start
 
