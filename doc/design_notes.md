@@ -287,6 +287,8 @@ Before the logic-alone qualification of the bench clock was complete, three opti
 
 Each run compared 37 or 38 clocks with the RTL, all of them in the wait on tap 16, and read no difference. Gear costs a third more, as in the tool notes. Device bypass saves a quarter of the time here, mostly in the load of the logic's transistors, which is more than the 5 % of section 24 over a run of the logic alone. A bypass setting is not qualified until the logic-alone bench reads no error with it at every corner.
 
+The logic-alone bench was then run at the three corners with `bypass=1` added (92 us, 457 clocks each), and read 0 token and 0 count errors at each, with the same rail dips as without it. Its analysis time was 3847, 4156 and 3820 s at tt, slow and fast against 4036, 4940 and 3870 s without bypass, so over the logic alone it saves about 5 % (the slow runs shared the cores differently). Both the logic-alone and the top bench now run with `bypass=1`.
+
 ## XX. Cutoff settings off their names on one shared bank
 
 With the fixed 1 pF and 0.5 pF, one 9 pF and 4.5 pF bank for fsel 0 to 2 and a 3 pF and 1.5 pF bank for fsel 3, the filter bench read the 20 kHz setting at 25.3 kHz at tt and 27.9 kHz at slow, the 2 kHz setting at 2530 Hz at slow and the 200 kHz setting at 304 to 346 kHz over the three corners (schematic). The three divided paths miss their nominal gm by different factors, so at tt the 200 Hz, 2 kHz and 20 kHz settings read 8 %, 15 % and 27 % high on the same capacitance, and no single bank size centres all three. The banks now nest. fsel 3 runs on the fixed plates alone, and the lower settings add a large bank (fsel 0 to 2), a middle bank (fsel 1 and 2) and a small bank (fsel 0 and 2). Every c1 bank is two copies of its c2 plate, so C1 = 2 C2 holds in every setting, and the fixed c2 plate is 0.1 pF short of half the fixed c1 plates for the parasitics of `out`. The MIM area grows by 3 % (9882 against 9594 um² of plate).
