@@ -16,38 +16,38 @@ Riesine is a sine-stimulus macro for the cell-impedance spectroscopy of an autom
 
 ## 1. Results
 
-The table below gives the state of every row of the specification. Every figure is from the schematic (no block is drawn yet) and names the bench of `signoff/riesine.toml` that printed it. The top-bench figures come from the clean-clone run of `.ci/run` on the commit that introduced the 56 us top sequence.
+The table below gives the state of every row of the specification. The string and switch array is drawn (`doc/riesine_array.png`), and every bench of `signoff/riesine.toml` simulates its capacitance-extracted netlist, while the other blocks are schematic. Each figure names the bench and run that printed it. The top-bench figures at tt come from one run of `signoff sim signoff/riesine.toml top --corner tt` with the nested filter banks and the filter start from power-down, those at fast from one run of the same bench with the filter start but the earlier banks (schematic array), and those at slow from the clean-clone CI run before both changes. The filter figures come from the filter bench with the nested banks at each corner.
 
-| Row | Limit | Schematic result | Bench, corners | State |
+| Row | Limit | Result | Source, bench and corners | State |
 |---|---|---|---|---|
-| sine_frequency | 39.0 to 39.125 kHz | 39.0625 kHz (tt) | top, tt | met |
-| sine_amplitude | 190 to 210 mV | 199.2 (tt), 200.1 (slow), 176.5 (fast) | top, tt slow fast | open at fast (filter start after a long power-down) |
-| cosine_lag | 8 to 35 deg | 18.3 (tt), 17.3 (slow), 23.7 (fast) | top, tt slow fast | met |
-| wake_up | at most 60 us | 40.1 (tt), 39.1 (slow), 44.3 (fast) | top, tt slow fast | met |
-| powerdown_current | at most 5 uA | 0.274 uA after 30 us of power-down (fast) | top, fast | met |
-| active_power | at most 360 uW | 139.5 uW (tt) | top, tt | met |
-| output_offset | 3 sigma within 15 mV | -13.4 mV at -40 C, -11.6 at 27 C, 13.0 at 125 C | offset, tt, 30 samples at each temperature | met |
-| tap_error | 3 sigma within 0.1 % of span | -0.057 % (tt), -0.055 % (slow) | taps, 30 samples | met on the schematic |
-| buffer_stability | at least 45 deg | 67.1 (tt), 75.5 (slow), 57.9 (fast) | buffer_loop | met |
-| filter_stability | at most 1.0 dB | 0.43 (tt), 0.27 (slow), 0.80 (fast) | filter | met |
-| cutoff_200hz (stretch) | 150 to 250 Hz | 217 (tt), 241 (slow), 173 (fast) | filter | met |
+| sine_frequency | 39.0 to 39.125 kHz | 39.063 kHz (tt) | extracted array, top, tt | met |
+| sine_amplitude | 190 to 210 mV | 200.2 (tt), 200.1 (slow), 199.0 (fast) | top, tt slow fast | met |
+| cosine_lag | 8 to 35 deg | 24.5 (tt), 17.3 (slow), 19.4 (fast) | top, tt slow fast | met |
+| wake_up | at most 60 us | 40.7 (tt), 39.1 (slow), 40.3 (fast) | top, tt slow fast | met |
+| powerdown_current | at most 5 uA | 0.271 uA after the first entry, 0.284 uA after the re-entry (fast) | schematic, top, fast | met |
+| active_power | at most 360 uW | 136.6 uW (tt) | extracted array, top, tt | met |
+| output_offset | 3 sigma within 15 mV | -13.4 mV at -40 C, -11.6 at 27 C, 13.0 at 125 C before the filter start | schematic, offset, tt, 30 samples at each temperature | met before the filter start |
+| tap_error | 3 sigma within 0.1 % of span | -0.0545 % (tt) | extracted array, taps, 30 samples (`signoff run signoff/riesine_array.toml`) | met |
+| buffer_stability | at least 45 deg | 67.1 (tt), 75.5 (slow), 57.9 (fast) | schematic, buffer_loop | met |
+| filter_stability | at most 1.0 dB | 0.24 (tt), 0.12 (slow), 0.55 (fast) | schematic, filter | met |
+| cutoff_200hz (stretch) | 150 to 250 Hz | 206 (tt), 229 (slow), 164 (fast) | schematic, filter | met |
 | sfdr, sfdr_stretch | at least 50 dB, 60 dB | model not built | model_sfdr | open |
 | model_agreement | within 2 % | model not built | agreement | open |
 | logic_bench | 0 failures | 0 | logic (Icarus, RTL and mapped netlist, OpenSTA limits) | met |
 | flow_setup_slack, flow_hold_slack, flow_route | at least 0 ns, 0 violations | flow not built | flow | open |
 
-The top bench also compares every select line and the slope with the RTL after each clock, and its post script fails the run if any clock differs. It read 0 differing clocks of 277 at every corner (`token_errors`). One top run took 68.5, 77.2 and 77.1 CPU-minutes at tt, slow and fast.
+The drawn array passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/riesine_array.toml`. The filter settings read 192 to 200 kHz, 18.0 to 21.2 kHz, 1.78 to 2.11 kHz and 164 to 229 Hz over the three corners. The top bench compares every select line and the slope with the RTL after each clock, and its post script fails the run if any clock differs. Every run above read 0 differing clocks of 277. One top run took 60.5 CPU-minutes at tt and 75.5 at fast (with both power-down phases) in the runs above, and 77.2 at slow in the CI run.
 
 ## 2. Set-up
 
-The project needs ngspice, Yosys, OpenROAD with OpenSTA, Icarus Verilog, Python 3 with venv, and the sign-off command `signoff`, all on the machine image, and the SKY130 kit under `$PDK_ROOT`. Two commands cover daily use:
+The project needs ngspice, Yosys, OpenROAD with OpenSTA, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with venv, and the sign-off command `signoff`, all on the machine image, and the SKY130 kit under `$PDK_ROOT`. Two commands cover daily use:
 
 | Command | What it does |
 |---|---|
 | `make top` | the main job: the whole circuit at 39.06 kHz at the typical corner (`signoff sim signoff/riesine.toml top --corner tt`), printing its figures and plotting sine, cosine and supply current to `build/top_tt.png` |
 | `make test` | the tests: measurement code, the logic testbench on RTL and mapped netlist, and the netlist converter |
 
-`.ci/run` runs the tests, builds everything from source (`make all`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. One top-bench run takes 70 to 80 CPU-minutes (bounded at 110 by the configuration), so a CI run takes about as long with the three corners in parallel. `make logic-qualify` runs the logic alone against its RTL at the three corners, outside CI.
+`.ci/run` runs the tests, builds everything from source (`make all`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. One top-bench run takes 60 to 80 CPU-minutes (bounded at 130 by the configuration), so a CI run takes about as long with the three corners in parallel. Three make targets run outside CI: `make logic-qualify` runs the logic alone against its RTL at the three corners, `make crossings` runs the block benches at the corner crossings, and `make array-plot` draws `doc/riesine_array.png` from the built layout.
 
 ## 3. Sign-off
 
@@ -58,9 +58,10 @@ The project's sign-off is the `signoff` command. Only a run whose last line read
 | Path | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit per block; `riesine_array.spice` is written by `scripts/gen_array.py` |
+| `scripts/draw_array.tcl` | Magic script that draws the string and switch array into `build/array/` |
 | `rtl/riesine_logic.sv` | divider, token ring and slope, mapped to sky130_fd_sc_hd and buffered to the library's limits by `make logic` |
 | `benches/` | ngspice testbenches: top, taps, offset, filter, buffer_loop, and the logic-alone bench with its own configuration |
 | `riesine_tools/` | measurement code for the testbenches (frequency, amplitude, lag, wake-up, worst reading, clock-by-clock comparison with the RTL) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review findings and design notes |
-| `tests/` | tests of the measurement code and the logic |
+| `tests/` | tests of the measurement code and the logic, and the planted faults (`tests/faults/`) |
