@@ -333,3 +333,31 @@ The lower 200 kHz setting adds lag at 39.06 kHz. The filter deck, run with the o
 | fast | 15.75 deg | 22.47 deg | +6.7 deg | 23.7 deg | 30.4 deg |
 
 The estimate stays inside the specification's 8 to 35 degrees, with 4.6 degrees of margin at fast.
+
+## XX. Block benches at the corner crossings
+
+`make crossings` runs the taps, offset, filter, buffer_loop and logic-alone benches of `benches/crossings.toml` at six crossings of the specification's ranges, with the nominal sample of each mismatch row and 20 us of operation in the logic-alone bench. The run below was made on the schematic with the string array, the nested filter banks, the filter start from power-down and device bypass, before the larger buffer input pair and the cascoded 889 nS dividers. Process, supply and temperature of each crossing are given in its name's table.
+
+| Crossing | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.62 V | -40 C | nominal |
+| ff_hot_low | ff | 1.62 V | 125 C | nominal |
+| ss_hot_low | ss | 1.62 V | 125 C | nominal |
+| ff_cold_high | ff | 1.98 V | -40 C | nominal |
+| ss_passives_low | ss | 1.62 V | -40 C | low |
+| ff_passives_high | ff | 1.98 V | 125 C | high |
+
+The figures are listed below (`build/signoff/crossings.log`).
+
+| Crossing | Phase margin | Peaking | fc200_hz | fc2k_hz | fc20k_hz | fc200k_hz | Tap error | Offset | Logic errors in 97 clocks |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 69.8 deg | 0.33 dB | 257.9 | 2398 | 24313 | 239.0 k | -0.043 % | -3.52 mV | 0 |
+| ff_hot_low | 64.3 deg | 0.29 dB | 142.5 | 1522 | 15337 | 158.0 k | -0.012 % | -0.85 mV | 0 |
+| ss_hot_low | 64.8 deg | 0.43 dB | 157.5 | 1669 | 16814 | 176.3 k | -0.014 % | +2.26 mV | 0 |
+| ff_cold_high | 69.2 deg | 0.13 dB | 236.4 | 2189 | 21775 | 209.5 k | -0.017 % | +1.81 mV | 0 |
+| ss_passives_low | 62.5 deg | 0.77 dB | 293.4 | 2759 | 28258 | 287.4 k | -0.050 % | -3.53 mV | 0 |
+| ff_passives_high | 71.4 deg | 0.10 dB | 128.5 | 1365 | 13610 | 135.0 k | -0.012 % | +3.54 mV | 8 token, 16 count |
+
+`buffer_stability` and `filter_stability` hold at every crossing, and the systematic tap error and offset stay far inside their rows. The cutoffs follow gm over C, so the crossings that move the transistors and the capacitors apart spread them beyond 25 % of their names. The 200 Hz setting (the stretch row `cutoff_200hz`) leaves the window at ss_cold, ff_hot_low, ss_passives_low and ff_passives_high, and every setting leaves it at ss_passives_low and ff_passives_high. Holding the cutoffs there needs a trim or a bias that tracks the capacitors, which the macro does not have. The case is listed in `signoff/pending`.
+
+At ff_passives_high the logic-alone bench lost one toggle of `count_0` at clock 81 (18.7 us), so from then on every step of the token came one clock later than in the RTL. The other five crossings counted right over their 97 clocks. A rerun of that crossing without device bypass was started to tell the simulation setting from the circuit.
