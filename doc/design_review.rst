@@ -170,8 +170,8 @@ The table lists every finding with its covering run and its result so far.
        rail after 32 us and the re-entry from operation after 32 us, and
        ``ipd_ua`` is the larger.
      - ``top`` at fast (ipd_ua)
-     - The 68 us sequence at fast read 0.274 uA after the first entry and
-       0.279 uA after the re-entry (schematic, before the R19 changes).
+     - 0.271 uA after the first entry and 0.284 uA after the re-entry at
+       fast (top bench with the R19 repair, schematic).
    * - R18
      - The filter bench loads the biquad with 50 fF instead of the buffer.
      - serious
@@ -188,14 +188,15 @@ The table lists every finding with its covering run and its result so far.
      - serious
      - Each OTA ties its output to its input until its bias has started, vg
        starts at vss, and the buffer's output stage starts late (design
-       notes, section 38). Held out of the schematic while the offset row
-       misses with it.
+       notes, section 38). A larger buffer input pair and cascoded 889 nS
+       dividers restore the offset margin that the start circuits cost.
      - ``top`` at fast with 32 us of power-down before release, ``offset``
-       at 125 C
-     - Open. The schematic's fast run rose to 1.59 V after release and read
-       176 mV, still settling 50 us after release. With the repair an
-       analog-path bench settled within 5 mV 9 us after release at fast,
-       but the offset bench read -16.04 mV 3 sigma at -40 C.
+       at 125 C, ``benches/wake.sp`` outside CI
+     - The top bench at fast with the repair (earlier banks, schematic
+       array) read 198.98 mV, 39.062 kHz, 19.4 deg, 40.3 us and 0.271 /
+       0.284 uA, the output held at 0.9 V through the power-down and within
+       about 10 mV of it after release. Before the repair it rose to 1.59 V
+       and read 176 mV.
    * - R20
      - About 150 us of top sequence at 18 to 27 CPU-seconds per simulated
        microsecond passes 40 CPU-minutes at slow before any analog node.
