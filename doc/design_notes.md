@@ -360,4 +360,4 @@ The figures are listed below (`build/signoff/crossings.log`).
 
 `buffer_stability` and `filter_stability` hold at every crossing, and the systematic tap error and offset stay far inside their rows. The cutoffs follow gm over C, so the crossings that move the transistors and the capacitors apart spread them beyond 25 % of their names. The 200 Hz setting (the stretch row `cutoff_200hz`) leaves the window at ss_cold, ff_hot_low, ss_passives_low and ff_passives_high, and every setting leaves it at ss_passives_low and ff_passives_high. Holding the cutoffs there needs a trim or a bias that tracks the capacitors, which the macro does not have. The case is listed in `signoff/pending`.
 
-At ff_passives_high the logic-alone bench lost one toggle of `count_0` at clock 81 (18.7 us), so from then on every step of the token came one clock later than in the RTL. The other five crossings counted right over their 97 clocks. A rerun of that crossing without device bypass was started to tell the simulation setting from the circuit.
+At ff_passives_high the logic-alone bench lost one toggle of `count_0` at clock 81 (18.7 us), so from then on every step of the token came one clock later than in the RTL. The other five crossings counted right over their 97 clocks. A rerun of that crossing without device bypass lost the same toggle at the same clock, so bypass is not the cause. The waveform shows `count_0` rise from 0 to 1.67 V in one 0.7 ns step across the falling edge of the clock at 18.751 us, with no rising edge near it. A flip-flop output that moves on the falling edge is a simulation artefact of the kind in the tool notes (section 4.1): the bench clock puts its dense time points only through and after each rising edge, and at this crossing the falling edge, where the master latch opens, was crossed in one step. The setting needs dense time points through the falling edge as well, and must then be qualified again at the three corners and at this crossing. That is not done yet, and the case is listed in `signoff/pending`.
