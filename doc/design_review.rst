@@ -139,7 +139,10 @@ The table lists every finding with its covering run and its result so far.
        token_errors 0 over 337 clocks at tt, slow and fast (runs of the
        68 us sequence) and over 277 clocks at every corner in the clean-clone
        CI run of the 56 us sequence. The logic-alone bench read 0 token
-       and 0 count errors over 457 clocks (92 us) at tt, slow and fast.
+       and 0 count errors over 457 clocks (92 us) at tt, slow and fast,
+       with and without device bypass. At the crossing ff, 1.98 V, 125 C
+       with passives high it lost one count toggle across a falling clock
+       edge (open, design notes).
    * - R15
      - One top run takes more than 50 CPU-minutes, and exact logic costs
        about twice as much per simulated microsecond.
