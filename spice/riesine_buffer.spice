@@ -21,10 +21,10 @@ xtail   tail   nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=8    l=1    ad=2.
 * ------------------------------------------------------------------------------
 * Input stage
 * ------------------------------------------------------------------------------
-xinp    first  inp    tail  vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=1.5  ad=5.8   as=5.8   pd=40.58  ps=40.58  $ 30 um2 for 1.4 mV pair sigma
-xinn    mirror inn    tail  vss  sky130_fd_pr__nfet_01v8_lvt w=20   l=1.5  ad=5.8   as=5.8   pd=40.58  ps=40.58  $ matches xinp
-xloadd  mirror mirror vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=48   l=4    ad=13.92 as=13.92 pd=96.58  ps=96.58  $ 192 um2 for matching, density near xout
-xloado  first  mirror vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=48   l=4    ad=13.92 as=13.92 pd=96.58  ps=96.58  $ matches xloadd
+xinp    first  inp    tail  vss  sky130_fd_pr__nfet_01v8     w=60   l=2    ad=17.4  as=17.4  pd=120.6  ps=120.6  $ plain nfet, 120 um2: 0.43 mV pair sigma against 1.4 mV for 20/1.5 lvt
+xinn    mirror inn    tail  vss  sky130_fd_pr__nfet_01v8     w=60   l=2    ad=17.4  as=17.4  pd=120.6  ps=120.6  $ matches xinp
+xloadd  mirror mirror vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=60   l=5    ad=17.4  as=17.4  pd=120.6  ps=120.6  $ 300 um2 for matching, density near xout
+xloado  first  mirror vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=60   l=5    ad=17.4  as=17.4  pd=120.6  ps=120.6  $ matches xloadd
 
 * ------------------------------------------------------------------------------
 * Output stage

@@ -232,3 +232,79 @@ The filter bench reads the figures below, all schematic.
 The buffer loop bench reads 66.5, 75.1 and 57.4 degrees of phase margin at tt, slow and fast (58 to 76 degrees in section 4). The output offset is in section 37.
 
 This repair is held out of the schematic for now. With it the offset bench read -16.04 mV 3 sigma at -40 C (and -15.02 mV with an earlier state of it) against the 15 mV limit and -13.4 mV without it, so `output_offset`, a row already met, would be missed. The whole-circuit top bench has not been run with it. The top bench therefore still shows the fault at the fast corner (section 24), and the repair waits for offset margin in the buffer or OTA1.
+
+## 39. Output offset with margin, start repair kept
+
+**Where the variance sits.** A linear mismatch analysis of the offset deck was used to find which devices carry the offset. Each MOSFET of riesine_ota, riesine_buffer and riesine_bias gets a 1 Ohm resistor in series with its gate, and mismatch is switched off. A noise analysis at 1 mHz then gives |d sine / d Vth| for every device. Multiplied by the kit's Pelgrom coefficients (3.36, 5.46, 5.86, 10.89 and 5.5 mV um for nfet, nfet lvt, pfet, pfet lvt and pfet hvt), this gives each device's share of the output sigma. A Gaussian model of the bench's figure (worst of the four settings, then 3 sigma about the mean over samples) built from these shares and the deck's systematic offsets predicted 15.2, 12.7 and 13.7 mV at -40, 27 and 125 C for the netlist of section 38. The bench read -16.04, -13.17 and +13.00 mV, and the model's 2.7 to 3.2 mV per setting matches the bench's 2.5 to 3.3 mV, so the model can be trusted. It splits the sigma of one setting (tt, -40 C) as follows:
+
+| Part | Sigma | Largest items |
+|---|---|---|
+| buffer | 1.58 mV | input pair 1.41, load mirror 0.71 |
+| OTA1 front end, shared by all settings | 1.79 mV | pair xm 1.23, followers 0.86, roots 0.70, tails 0.56, follower sinks 0.35 |
+| OTA1 path of the setting | 1.3 to 1.9 mV | flips and composites of that path |
+| OTA2, bias, string | under 0.03 mV | |
+
+The systematic offsets mattered as much as the random ones. At -40 C they were +1.65, -1.77, -1.06 and -1.86 mV at fsel 0 to 3. With them set to zero, the model gives 12.2 mV instead of 15.2 at -40 C. They come from drain-voltage differences between the two sides of the mirrors. The pfet flip diodes sit at vdd minus their source-gate voltage (q89 at 0.68, 0.80 and 0.98 V at -40, 27 and 125 C; q889 about the same; qf at 0.61, 0.71 and 0.86 V), while out sits at 0.9 V. The 8.9 nS flip drain q8x sits at 1.18, 1.03 and 0.83 V. In weak inversion the kit's 10/20 pfet and 4/10 nfet units change their current by about 9 % per volt of drain voltage. At fsel 1 and -40 C the flip ran 1.2 % low and the n composites 0.45 % low, which gave -1.93 mV. At fsel 3 the composite that sinks from qf ran 2.3 % low against the one on kfn (0.87 V). Pfet units of 8 um or wider fall in the kit's wide bin, where this is worse: 8/10 units in the 889 nS flip gave -5.7 mV at -40 C.
+
+**Changes.**
+
+- Buffer: the input pair is now a plain 60/2 nfet (it was a 20/1.5 lvt), and the load mirror is 60/5 lvt (it was 48/4), at the same density as xout. The buffer's share falls from 1.58 to 0.68 mV.
+- 89 nS path (fsel 1): each side of the flip has a 5/4 lvt device on top of the 10/20 pair (xq89dt, xq89ot). This makes each side a self-cascode, so the pair keeps about 0.45 V across it wherever q89 and out sit. The n composites have an lvt top unit over nine plain units (ten units, so the ratio stays at 1/90). With nine units and the lvt top the cutoff rose from 2295 to 2584 Hz.
+- 889 nS path (fsel 2): 20/0.5 lvt cascodes with their gates on nb (xcas889a, xcas889b) hold both composite drains at 0.13 to 0.17 V.
+- 8.9 nS path (fsel 0): each side of the flip is an lvt top unit over six 5/20 units. The first-stage composites are two strings of 18 units (four times the area at the same ratio). The second stage is built of 4/20 units, with 3.58 um outputs to hold the gain. The flip output units are 0.55 % wider, which centres the offset.
+- Fast path (fsel 3): the output units are 4.082 um instead of 4.06, which centres its drift.
+
+These trials failed:
+
+- Plain cascodes on the 89 nS path, with the pfet gates on ib and the nfet gates on nb, gave +9.8 mV at fsel 0 and 125 C (-24.5 mV in lvt). Those cascodes stay on while the path is off, so the junction leakage of the off stacks flowed through them into out. The self-cascodes turn off with their path. Their width sets the leakage balance on out: 2, 5 and 10 um gave -1.29, +0.37 and +2.55 mV at fsel 0 and 125 C.
+- Cascodes on the fast path (40/0.5 lvt on nb) removed its drift (+0.49, +0.81 and +1.10 mV after a trim) but raised its peaking at fast from 0.80 to 1.27 dB. Their source pole sits in both OTAs. lvt self-cascode tops gave 1.05 dB (10/0.5); 1.00 dB with 9 % less gain (4/0.5); and 24 % less gain (2/0.5).
+- A wider front end raised the fast-corner peaking at fsel 3 to 1.35 dB (followers 40/4) and 2.39 dB (pair xm 80/4). A plain pfet pair puts s1 at 1.59 V on a 1.62 V supply at ss.
+- A doubled 889 nS flip raised the fsel 2 peaking from 0.08 to 0.17 dB and its cutoff by 4.7 %. A four-unit 89 nS flip gave 0.78 dB of peaking at fsel 1 and 21 % more cutoff. Six strings in the 8.9 nS second stage gave +1.0 mV at fsel 1 and 125 C, from the junctions of the extra strings that leak into out while the path is off.
+
+**Results, final netlist.** The deck's systematic offsets (sine minus the string midpoint, no mismatch) are:
+
+| Setting | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| fsel 0 | -0.54 mV (was +1.65) | -0.58 (+0.97) | -0.32 (+1.18) |
+| fsel 1 | +0.09 (-1.77) | +0.14 (-0.67) | -0.12 (+0.85) |
+| fsel 2 | -0.31 (-1.06) | -0.08 (-0.40) | +0.25 (+0.54) |
+| fsel 3 | -1.53 (-1.86) | -0.06 (-0.45) | +1.70 (+1.36) |
+
+The offset bench (`signoff sim signoff/riesine.toml offset --corner tt -j 1`, 30 samples at each temperature, bench unchanged) reads:
+
+| Netlist | -40 C | 27 C | 125 C | Sigma per setting at -40 C (fsel 0 to 3) |
+|---|---|---|---|---|
+| section 38 (start repair) | -16.04 mV | -13.17 mV | +13.00 mV | 3.12, 3.07, 2.54, 2.52 mV |
+| final | -11.59 mV | -9.97 mV | +10.28 mV | 1.74, 2.05, 2.08, 2.54 mV |
+| final, model expectation | 11.8 mV | 10.7 mV | 11.9 mV | 2.35, 2.33, 2.52, 2.49 mV |
+
+The model's spread of a 30-sample figure is about ±1.3 mV (10 % to 90 %), so the bench reading sits at the low end of it. The expectation of 11.9 mV leaves about 3 mV against the limit. The largest remaining items are the OTA front end (1.79 mV) and the fast path's drift from -1.5 to +1.7 mV over temperature. Neither can change without raising the fsel 3 peaking, which is the tight row.
+
+Other benches, final netlist (schematic):
+
+| Corner | buffer_loop phase margin | Filter peaking per setting (fsel 0/1/2/3) | fc200_hz | fc2k_hz | fc20k_hz | fc200k_hz | filter ipd_na |
+|---|---|---|---|---|---|---|---|
+| tt | 59.7 deg (was 66.5) | 0.04 / 0.16 / 0.08 / 0.45 dB | 221.7 (216.7) | 2313 (2295) | 25248 (25316) | 317.4 k (315.8 k) | 0.21 |
+| slow | 66.6 deg (75.1) | 0.05 / 0.17 / 0.06 / 0.28 dB | 243.8 (241.1) | 2578 (2530) | 27872 (27940) | 348.1 k (346.3 k) | 0.16 |
+| fast | 51.4 deg (57.4) | 0 / 0.12 / 0.10 / 0.82 dB | 180.7 (172.5) | 2136 (2141) | 23834 (23873) | 305.5 k (304.1 k) | 7.74 (6.80) |
+
+The 40 % larger buffer load mirror costs the phase margin: the new input pair with the old loads gave 63.4, 69.9 and 55.4 degrees, and a 48/2 pair with 72/6 loads gave 48.5 degrees at fast. The fsel 0 cutoff is 2.3 % higher at tt and 4.7 % higher at fast, because longer units divide slightly differently, and it stays inside the 150 to 250 Hz of cutoff_200hz at every corner (243.8 Hz at slow). The 889 nS transconductance of the lone OTA reads 961 nS against 982 at tt (gm08_ns), while the biquad's 20 kHz cutoff moved by -0.3 %. The filter bench still loads the biquad with 50 fF. The buffer's input gate area is now 120 um2 of plain nfet against 30 um2 of lvt, so a filter bench loaded with the buffer will read slightly different cutoffs.
+
+## 40. Wake bench of the analog path
+
+`benches/wake.sp` is the bench of sections 25 to 38, rebuilt after its first version was lost. It holds the array with tap 16 selected by static sources through sky130_fd_sc_hd__buf_1 cells on every select line, the bias, the biquad at fsel 3 (both selects high through buf_1 cells) and the buffer into 20 kOhm parallel 100 pF to 0.9 V. `refh` and `refl` come through 100 Ohm, and `pd` comes from a sky130_fd_sc_hd__buf_2. The run starts from the power-down operating point, holds pd for 30 us and runs 40 us after release. `vdd` feeds the analog path alone, while the kit cells and the 1 uA bias current run from a separate bench supply. The bench prints `wake_excursion_mv` (the largest deviation of `sine` from 0.9 V after release, signed), `wake_settle_us` (the last time after release that `sine` is more than 5 mV from 0.9 V), `pd_current_na` (the supply current of the analog path over the last 2 us of power-down) and `end_offset_mv` (sine minus 0.9 V at the end of the run). The control language has no max() or min(), so the bench uses vecmax() and vecmin(). The bench judges no row, so it stays out of signoff/riesine.toml. `benches/wake.toml` carries the corners of signoff/riesine.limits.toml and no goals:
+
+    signoff sim benches/wake.toml wake --corner CORNER -j 1 --out DIR
+
+One corner takes about a minute. On the netlist of section 38, the bench reproduces the table of that section:
+
+| Corner | Netlist | wake_excursion_mv | wake_settle_us | pd_current_na | end_offset_mv |
+|---|---|---|---|---|---|
+| tt | section 38 | -14.08 | 4.35 | 0.31 | -0.45 |
+| tt | final | -14.34 | 4.41 | 0.30 | -0.06 |
+| slow | section 38 | -20.52 | 12.21 | 18.2 | -2.70 |
+| slow | final | -20.55 | 11.97 | 18.2 | -2.31 |
+| fast | section 38 | -12.66 | 8.66 | 13.6 | +3.54 |
+| fast | final | -12.34 | 9.39 | 16.2 | +3.82 |
+
+The extra 2.6 nA at fast and 125 C comes with the new devices; which of them leaks it was not traced. All figures are schematic. The whole-circuit top bench has not been run with these changes.
