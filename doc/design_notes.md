@@ -236,9 +236,9 @@ The filter bench reads the figures below, all schematic.
 
 The buffer loop bench reads 66.5, 75.1 and 57.4 degrees of phase margin at tt, slow and fast (58 to 76 degrees in section 4). The output offset is in section 37.
 
-This repair is held out of the schematic for now. With it the offset bench read -16.04 mV 3 sigma at -40 C (and -15.02 mV with an earlier state of it) against the 15 mV limit and -13.4 mV without it, so `output_offset`, a row already met, would be missed. The whole-circuit top bench has not been run with it. The top bench therefore still shows the fault at the fast corner (section 24), and the repair waits for offset margin in the buffer or OTA1.
+This repair was first held out of the schematic, because with it the offset bench read -16.04 mV 3 sigma at -40 C (and -15.02 mV with an earlier state of it) against the 15 mV limit and -13.4 mV without it. It is in the schematic now, with the offset margin of section 50. The top bench at the fast corner with the repair and the earlier banks (32 us of power-down, release, 56 us of operation, 32 us of power-down again, one run of `signoff sim signoff/riesine.toml top --corner fast`) read 198.98 mV, 39.062 kHz, 19.4 degrees of lag, 40.3 us of wake-up, 157.8 uW and 0.271 and 0.284 uA of power-down current after the two entries, with 0 of 277 clocks differing from the RTL, in 4531 CPU-seconds. The output stayed at 0.9 V through the power-down and within about 10 mV of it after release, where the same bench had risen to 1.59 V and read 176.5 mV before the repair.
 
-## XX. Array floorplan
+## 39. Array floorplan
 
 `riesine_array` is drawn by `scripts/draw_array.tcl` from the kit's Magic generators and measures 355.2 um by 188.2 um (66 859 um²). `doc/riesine_array.png` shows it, as written by `scripts/plot_array.py` from the built GDS.
 
@@ -258,23 +258,23 @@ The ports are labelled on metal at the cell's edges, as listed below.
 
 For a linear gradient of 1 % of the unit value from the bottom row to the top row, the worst tap error computed from the placement (not simulated) is 0.072 % of span, against 0.132 % for the same string filled row after row. A gradient of 1 % along the rows gives 0.006 %. The taps bench does not model gradients, so these figures are not checked in CI.
 
-## XX. Power-down switch too far from its well tap
+## 40. Power-down switch too far from its well tap
 
 The first drawing had one n-well tap strip, on the left side of the two 48-finger switch devices. Magic's full rules reported 42 LU.3 markers (P-diff more than 15 um from an N-tap) on the right-hand fingers, in `signoff run signoff/riesine_array.toml --only drc,lvs,pex` (a layout check, no corner). A second tap strip now runs down the right side of each device between its gate rails, tied to `refh` through the source bar, so no finger is more than about 12.3 um from a tap.
 
-## XX. Redrawn layout painted over the previous one
+## 41. Redrawn layout painted over the previous one
 
 After that change the same run reported `pd` and `refh` shorted in LVS. The drawing script's `load riesine_array` had read the earlier `riesine_array.mag` from `build/array`, and the new shapes were painted over the old ones, so the old gate rail of the switch touched the new well tap. The script now deletes its earlier outputs before it draws, and LVS then matched.
 
-## XX. Tap error of the extracted array
+## 42. Tap error of the extracted array
 
 `signoff run signoff/riesine_array.toml -j 2` gave SIGNOFF PASS with DRC (KLayout and Magic), LVS, capacitance extraction, the taps bench and the planted tap fault. The taps bench on the extracted array reads a worst tap error of −0.0545 % of span (3 sigma of 30 samples at tt, mean ± 3 sigma from −0.0545 % to +0.0425 %) against ±0.1 %. Through the models configuration, `signoff sim signoff/riesine.toml taps --corner tt` reads the same −0.0545 % from the extracted array, and with `--schematic` it reads −0.0573 % (mean ± 3 sigma from −0.0573 % to +0.0290 %), close to section 1. The extraction carries capacitance only, so wire resistance in the taps is not modelled. The extracted wiring on `dac` is 60 fF, within the 0.25 pF that the node may carry. The planted fault truncates the tap counts in the drawing script, which moves 16 of the 33 taps one unit along the string, and LVS refuses it.
 
-## XX. Power-down current after both entries
+## 43. Power-down current after both entries
 
 The top bench at the fast corner again enters power-down from operation 56 us after release and holds it for 32 us, and it reads the supply over the last 2 us of both power-down phases (`ipd_first_ua`, `ipd_reentry_ua`). `ipd_ua` is the larger of the two. The phase adds about 14 CPU-minutes to the fast run (section 24), so `minutes` is now 130.
 
-## XX. Simulator options against the top bench's cost
+## 44. Simulator options against the top bench's cost
 
 Before the logic-alone qualification of the bench clock was complete, three option sets were compared on a short top run at tt: 2 us of power-down and 8 us of operation after release, the 56 us bench with only `t_active` changed, and ngspice's `rusage all`. The runs shared the 8 cores with eight to twelve other runs.
 
@@ -289,7 +289,7 @@ Each run compared 37 or 38 clocks with the RTL, all of them in the wait on tap 1
 
 The logic-alone bench was then run at the three corners with `bypass=1` added (92 us, 457 clocks each), and read 0 token and 0 count errors at each, with the same rail dips as without it. Its analysis time was 3847, 4156 and 3820 s at tt, slow and fast against 4036, 4940 and 3870 s without bypass, so over the logic alone it saves about 5 % (the slow runs shared the cores differently). Both the logic-alone and the top bench now run with `bypass=1`.
 
-## XX. Cutoff settings off their names on one shared bank
+## 45. Cutoff settings off their names on one shared bank
 
 With the fixed 1 pF and 0.5 pF, one 9 pF and 4.5 pF bank for fsel 0 to 2 and a 3 pF and 1.5 pF bank for fsel 3, the filter bench read the 20 kHz setting at 25.3 kHz at tt and 27.9 kHz at slow, the 2 kHz setting at 2530 Hz at slow and the 200 kHz setting at 304 to 346 kHz over the three corners (schematic). The three divided paths miss their nominal gm by different factors, so at tt the 200 Hz, 2 kHz and 20 kHz settings read 8 %, 15 % and 27 % high on the same capacitance, and no single bank size centres all three. The banks now nest. fsel 3 runs on the fixed plates alone, and the lower settings add a large bank (fsel 0 to 2), a middle bank (fsel 1 and 2) and a small bank (fsel 0 and 2). Every c1 bank is two copies of its c2 plate, so C1 = 2 C2 holds in every setting, and the fixed c2 plate is 0.1 pF short of half the fixed c1 plates for the parasitics of `out`. The MIM area grows by 3 % (9882 against 9594 um² of plate).
 
@@ -302,15 +302,15 @@ The capacitance in each setting is given below (drawn MIM, c2 is half of c1 less
 | 2 | fixed, large, middle, small | 13.38 pF |
 | 3 | fixed | 5.67 pF |
 
-## XX. fsel 3 peaking without the bank switch resistance
+## 46. fsel 3 peaking without the bank switch resistance
 
 The first nested bank put the 200 kHz setting on 6.8 pF and 3.3 pF of fixed plates. Its cutoff fell from 317 kHz to 179 kHz, but its peaking rose from 0.46 dB to 0.77 dB (filter deck with per-setting figures, tt). In the old bank 3 pF of the 4 pF on c1 sat behind a 0.42/8 um switch, and the phase lead of that resistance near the cutoff hid part of the OTA excess phase. Each fixed plate now returns to vss through its own res_high_po resistor. With 30 kOhm the fsel 3 peaking read 0.83 dB at fast, and with 45 kOhm it reads 0.58 dB (the same deck, fast). The resistor adds a zero to each integrator as well as damping, so the lag at 39 kHz stays where the capacitance puts it (22.19 degrees at fast with either resistor).
 
-## XX. Two idle banks per node at fsel 0
+## 47. Two idle banks per node at fsel 0
 
 The next state had a middle bank for fsel 1 and 2 and a top bank for fsel 2 alone, so two banks per node floated at fsel 0. The 200 Hz setting then read 154.1 Hz at fast against 205.8 Hz at tt (filter bench), 6 % below the 164.2 Hz that the old bank gave when scaled by the same capacitance (filter deck, fast). A floating bottom plate returns to vss through the junction and channel of its off switch, a few nS at 125 C, which is close to the admittance of a 1 pF to 3 pF bank at 100 to 200 Hz, so part of the idle capacitance still loads the 8.9 nS integrators and the passband droops below the cutoff. Two switches in series in place of each of those switches moved the figure only to 155.4 Hz. The small bank now follows fsel0 low, so at fsel 0 one bank per node floats, as in the old bank, and the setting reads 164.1 Hz at fast.
 
-## XX. Cutoff settings with the buffer as the filter load
+## 48. Cutoff settings with the buffer as the filter load
 
 The filter bench now loads each biquad with the output buffer (its own 2 uA bias, the electrode load of 20 kOhm and 100 pF to 0.9 V) and the 20 fF wire estimate of the top level, in place of 50 fF, and reads the response at the biquad output. With the old banks this moved the 200 kHz setting from 315.8 kHz to 317.0 kHz and the peaking from 0.439 dB to 0.463 dB at tt, and left the other settings within 0.1 %.
 
@@ -334,7 +334,7 @@ The lower 200 kHz setting adds lag at 39.06 kHz. The filter deck, run with the o
 
 The estimate stays inside the specification's 8 to 35 degrees, with 4.6 degrees of margin at fast.
 
-## XX. Block benches at the corner crossings
+## 49. Block benches at the corner crossings
 
 `make crossings` runs the taps, offset, filter, buffer_loop and logic-alone benches of `benches/crossings.toml` at six crossings of the specification's ranges, with the nominal sample of each mismatch row and 20 us of operation in the logic-alone bench. The run below was made on the schematic with the string array, the nested filter banks, the filter start from power-down and device bypass, before the larger buffer input pair and the cascoded 889 nS dividers. Process, supply and temperature of each crossing are given in its name's table.
 
@@ -361,3 +361,79 @@ The figures are listed below (`build/signoff/crossings.log`).
 `buffer_stability` and `filter_stability` hold at every crossing, and the systematic tap error and offset stay far inside their rows. The cutoffs follow gm over C, so the crossings that move the transistors and the capacitors apart spread them beyond 25 % of their names. The 200 Hz setting (the stretch row `cutoff_200hz`) leaves the window at ss_cold, ff_hot_low, ss_passives_low and ff_passives_high, and every setting leaves it at ss_passives_low and ff_passives_high. Holding the cutoffs there needs a trim or a bias that tracks the capacitors, which the macro does not have. The case is listed in `signoff/pending`.
 
 At ff_passives_high the logic-alone bench lost one toggle of `count_0` at clock 81 (18.7 us), so from then on every step of the token came one clock later than in the RTL. The other five crossings counted right over their 97 clocks. A rerun of that crossing without device bypass lost the same toggle at the same clock, so bypass is not the cause. The waveform shows `count_0` rise from 0 to 1.67 V in one 0.7 ns step across the falling edge of the clock at 18.751 us, with no rising edge near it. A flip-flop output that moves on the falling edge is a simulation artefact of the kind in the tool notes (section 4.1): the bench clock puts its dense time points only through and after each rising edge, and at this crossing the falling edge, where the master latch opens, was crossed in one step. The setting needs dense time points through the falling edge as well, and must then be qualified again at the three corners and at this crossing. That is not done yet, and the case is listed in `signoff/pending`.
+
+## 50. Output offset with margin, start repair kept
+
+**Where the variance sits.** A linear mismatch analysis of the offset deck was used to find which devices carry the offset. Each MOSFET of riesine_ota, riesine_buffer and riesine_bias gets a 1 Ohm resistor in series with its gate, and mismatch is switched off. A noise analysis at 1 mHz then gives |d sine / d Vth| for every device. Multiplied by the kit's Pelgrom coefficients (3.36, 5.46, 5.86, 10.89 and 5.5 mV um for nfet, nfet lvt, pfet, pfet lvt and pfet hvt), this gives each device's share of the output sigma. A Gaussian model of the bench's figure (worst of the four settings, then 3 sigma about the mean over samples) built from these shares and the deck's systematic offsets predicted 15.2, 12.7 and 13.7 mV at -40, 27 and 125 C for the netlist of section 38. The bench read -16.04, -13.17 and +13.00 mV, and the model's 2.7 to 3.2 mV per setting matches the bench's 2.5 to 3.3 mV, so the model can be trusted. It splits the sigma of one setting (tt, -40 C) as follows:
+
+| Part | Sigma | Largest items |
+|---|---|---|
+| buffer | 1.58 mV | input pair 1.41, load mirror 0.71 |
+| OTA1 front end, shared by all settings | 1.79 mV | pair xm 1.23, followers 0.86, roots 0.70, tails 0.56, follower sinks 0.35 |
+| OTA1 path of the setting | 1.3 to 1.9 mV | flips and composites of that path |
+| OTA2, bias, string | under 0.03 mV | |
+
+The systematic offsets mattered as much as the random ones. At -40 C they were +1.65, -1.77, -1.06 and -1.86 mV at fsel 0 to 3. With them set to zero, the model gives 12.2 mV instead of 15.2 at -40 C. They come from drain-voltage differences between the two sides of the mirrors. The pfet flip diodes sit at vdd minus their source-gate voltage (q89 at 0.68, 0.80 and 0.98 V at -40, 27 and 125 C; q889 about the same; qf at 0.61, 0.71 and 0.86 V), while out sits at 0.9 V. The 8.9 nS flip drain q8x sits at 1.18, 1.03 and 0.83 V. In weak inversion the kit's 10/20 pfet and 4/10 nfet units change their current by about 9 % per volt of drain voltage. At fsel 1 and -40 C the flip ran 1.2 % low and the n composites 0.45 % low, which gave -1.93 mV. At fsel 3 the composite that sinks from qf ran 2.3 % low against the one on kfn (0.87 V). Pfet units of 8 um or wider fall in the kit's wide bin, where this is worse: 8/10 units in the 889 nS flip gave -5.7 mV at -40 C.
+
+**Changes.**
+
+- Buffer: the input pair is now a plain 60/2 nfet (it was a 20/1.5 lvt), and the load mirror is 60/5 lvt (it was 48/4), at the same density as xout. The buffer's share falls from 1.58 to 0.68 mV.
+- 89 nS path (fsel 1): each side of the flip has a 5/4 lvt device on top of the 10/20 pair (xq89dt, xq89ot). This makes each side a self-cascode, so the pair keeps about 0.45 V across it wherever q89 and out sit. The n composites have an lvt top unit over nine plain units (ten units, so the ratio stays at 1/90). With nine units and the lvt top the cutoff rose from 2295 to 2584 Hz.
+- 889 nS path (fsel 2): 20/0.5 lvt cascodes with their gates on nb (xcas889a, xcas889b) hold both composite drains at 0.13 to 0.17 V.
+- 8.9 nS path (fsel 0): each side of the flip is an lvt top unit over six 5/20 units. The first-stage composites are two strings of 18 units (four times the area at the same ratio). The second stage is built of 4/20 units, with 3.58 um outputs to hold the gain. The flip output units are 0.55 % wider, which centres the offset.
+- Fast path (fsel 3): the output units are 4.082 um instead of 4.06, which centres its drift.
+
+These trials failed:
+
+- Plain cascodes on the 89 nS path, with the pfet gates on ib and the nfet gates on nb, gave +9.8 mV at fsel 0 and 125 C (-24.5 mV in lvt). Those cascodes stay on while the path is off, so the junction leakage of the off stacks flowed through them into out. The self-cascodes turn off with their path. Their width sets the leakage balance on out: 2, 5 and 10 um gave -1.29, +0.37 and +2.55 mV at fsel 0 and 125 C.
+- Cascodes on the fast path (40/0.5 lvt on nb) removed its drift (+0.49, +0.81 and +1.10 mV after a trim) but raised its peaking at fast from 0.80 to 1.27 dB. Their source pole sits in both OTAs. lvt self-cascode tops gave 1.05 dB (10/0.5); 1.00 dB with 9 % less gain (4/0.5); and 24 % less gain (2/0.5).
+- A wider front end raised the fast-corner peaking at fsel 3 to 1.35 dB (followers 40/4) and 2.39 dB (pair xm 80/4). A plain pfet pair puts s1 at 1.59 V on a 1.62 V supply at ss.
+- A doubled 889 nS flip raised the fsel 2 peaking from 0.08 to 0.17 dB and its cutoff by 4.7 %. A four-unit 89 nS flip gave 0.78 dB of peaking at fsel 1 and 21 % more cutoff. Six strings in the 8.9 nS second stage gave +1.0 mV at fsel 1 and 125 C, from the junctions of the extra strings that leak into out while the path is off.
+
+**Results, final netlist.** The deck's systematic offsets (sine minus the string midpoint, no mismatch) are:
+
+| Setting | -40 C | 27 C | 125 C |
+|---|---|---|---|
+| fsel 0 | -0.54 mV (was +1.65) | -0.58 (+0.97) | -0.32 (+1.18) |
+| fsel 1 | +0.09 (-1.77) | +0.14 (-0.67) | -0.12 (+0.85) |
+| fsel 2 | -0.31 (-1.06) | -0.08 (-0.40) | +0.25 (+0.54) |
+| fsel 3 | -1.53 (-1.86) | -0.06 (-0.45) | +1.70 (+1.36) |
+
+The offset bench (`signoff sim signoff/riesine.toml offset --corner tt -j 1`, 30 samples at each temperature, bench unchanged) reads:
+
+| Netlist | -40 C | 27 C | 125 C | Sigma per setting at -40 C (fsel 0 to 3) |
+|---|---|---|---|---|
+| section 38 (start repair) | -16.04 mV | -13.17 mV | +13.00 mV | 3.12, 3.07, 2.54, 2.52 mV |
+| final | -11.59 mV | -9.97 mV | +10.28 mV | 1.74, 2.05, 2.08, 2.54 mV |
+| final, model expectation | 11.8 mV | 10.7 mV | 11.9 mV | 2.35, 2.33, 2.52, 2.49 mV |
+
+The model's spread of a 30-sample figure is about ±1.3 mV (10 % to 90 %), so the bench reading sits at the low end of it. The expectation of 11.9 mV leaves about 3 mV against the limit. The largest remaining items are the OTA front end (1.79 mV) and the fast path's drift from -1.5 to +1.7 mV over temperature. Neither can change without raising the fsel 3 peaking, which is the tight row.
+
+Other benches, final netlist (schematic):
+
+| Corner | buffer_loop phase margin | Filter peaking per setting (fsel 0/1/2/3) | fc200_hz | fc2k_hz | fc20k_hz | fc200k_hz | filter ipd_na |
+|---|---|---|---|---|---|---|---|
+| tt | 59.7 deg (was 66.5) | 0.04 / 0.16 / 0.08 / 0.45 dB | 221.7 (216.7) | 2313 (2295) | 25248 (25316) | 317.4 k (315.8 k) | 0.21 |
+| slow | 66.6 deg (75.1) | 0.05 / 0.17 / 0.06 / 0.28 dB | 243.8 (241.1) | 2578 (2530) | 27872 (27940) | 348.1 k (346.3 k) | 0.16 |
+| fast | 51.4 deg (57.4) | 0 / 0.12 / 0.10 / 0.82 dB | 180.7 (172.5) | 2136 (2141) | 23834 (23873) | 305.5 k (304.1 k) | 7.74 (6.80) |
+
+The 40 % larger buffer load mirror costs the phase margin: the new input pair with the old loads gave 63.4, 69.9 and 55.4 degrees, and a 48/2 pair with 72/6 loads gave 48.5 degrees at fast. The fsel 0 cutoff is 2.3 % higher at tt and 4.7 % higher at fast, because longer units divide slightly differently, and it stays inside the 150 to 250 Hz of cutoff_200hz at every corner (243.8 Hz at slow). The 889 nS transconductance of the lone OTA reads 961 nS against 982 at tt (gm08_ns), while the biquad's 20 kHz cutoff moved by -0.3 %. The filter bench still loads the biquad with 50 fF. The buffer's input gate area is now 120 um2 of plain nfet against 30 um2 of lvt, so a filter bench loaded with the buffer will read slightly different cutoffs.
+
+## 51. Wake bench of the analog path
+
+`benches/wake.sp` is the bench of sections 25 to 38, rebuilt after its first version was lost. It holds the array with tap 16 selected by static sources through sky130_fd_sc_hd__buf_1 cells on every select line, the bias, the biquad at fsel 3 (both selects high through buf_1 cells) and the buffer into 20 kOhm parallel 100 pF to 0.9 V. `refh` and `refl` come through 100 Ohm, and `pd` comes from a sky130_fd_sc_hd__buf_2. The run starts from the power-down operating point, holds pd for 30 us and runs 40 us after release. `vdd` feeds the analog path alone, while the kit cells and the 1 uA bias current run from a separate bench supply. The bench prints `wake_excursion_mv` (the largest deviation of `sine` from 0.9 V after release, signed), `wake_settle_us` (the last time after release that `sine` is more than 5 mV from 0.9 V), `pd_current_na` (the supply current of the analog path over the last 2 us of power-down) and `end_offset_mv` (sine minus 0.9 V at the end of the run). The control language has no max() or min(), so the bench uses vecmax() and vecmin(). The bench judges no row, so it stays out of signoff/riesine.toml. `benches/wake.toml` carries the corners of signoff/riesine.limits.toml and no goals:
+
+    signoff sim benches/wake.toml wake --corner CORNER -j 1 --out DIR
+
+One corner takes about a minute. On the netlist of section 38, the bench reproduces the table of that section:
+
+| Corner | Netlist | wake_excursion_mv | wake_settle_us | pd_current_na | end_offset_mv |
+|---|---|---|---|---|---|
+| tt | section 38 | -14.08 | 4.35 | 0.31 | -0.45 |
+| tt | final | -14.34 | 4.41 | 0.30 | -0.06 |
+| slow | section 38 | -20.52 | 12.21 | 18.2 | -2.70 |
+| slow | final | -20.55 | 11.97 | 18.2 | -2.31 |
+| fast | section 38 | -12.66 | 8.66 | 13.6 | +3.54 |
+| fast | final | -12.34 | 9.39 | 16.2 | +3.82 |
+
+The extra 2.6 nA at fast and 125 C comes with the new devices; which of them leaks it was not traced. All figures are schematic. The whole-circuit top bench has not been run with these changes.
