@@ -136,8 +136,14 @@ def clock_edges(time, clock, reset, vdd):
     rises = rises[rises > release]
     stop = rises[0] if rises.size else np.inf
 
+    # The release flip-flops drop reset just after a rising edge, so on a
+    # waveform written at a coarse step the two crossings can swap. Edges
+    # within a quarter period after the release are never counting edges.
     edges = crossings(time, clock, vdd / 2, 1)
-    edges = edges[(edges > release) & (edges < stop)]
+    if edges.size < 2:
+        raise MeasureError("fewer than two rising clock edges")
+    guard = 0.25 * float(np.median(np.diff(edges)))
+    edges = edges[(edges > release + guard) & (edges < stop)]
     if edges.size == 0:
         raise MeasureError("no rising clock edge after reset release")
     return edges

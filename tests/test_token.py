@@ -128,6 +128,18 @@ def test_clean_sequence_has_no_error(expected):
     assert edges[0] == pytest.approx(FIRST_EDGE + (RELEASE_EDGE + 1) * PERIOD + 0.5e-9, abs=1e-12)
 
 
+def test_release_just_before_its_edge_counts_from_the_next_edge(expected):
+    time, clock, reset, lines = waveforms(expected)
+    release_edge = FIRST_EDGE + RELEASE_EDGE * PERIOD
+    # reset crosses half of vdd 0.1 ns before the clock does, as on a 10 ns grid
+    early = (time > release_edge - 1e-9) & (time < release_edge + 3.5e-9)
+    reset = np.where(early, 0.0, reset)
+    time = time.copy()
+    token_count, count_count, edges, _ = errors(time, clock, reset, lines, expected)
+    assert (token_count, count_count) == (0, 0)
+    assert edges[0] == pytest.approx(FIRST_EDGE + (RELEASE_EDGE + 1) * PERIOD + 0.5e-9, abs=1e-12)
+
+
 def test_second_token_is_one_error(expected):
     rows = copy_rows(expected)
     rows["sel5"][39] = 1

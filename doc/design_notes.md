@@ -437,3 +437,7 @@ One corner takes about a minute. On the netlist of section 38, the bench reprodu
 | fast | final | -12.34 | 9.39 | 16.2 | +3.82 |
 
 The extra 2.6 nA at fast and 125 C comes with the new devices; which of them leaks it was not traced. All figures are schematic. The whole-circuit top bench has not been run with these changes.
+
+## 52. Release edge counted on the written waveform
+
+The clean-clone CI run of commit 4a19b2f failed its top bench at the slow corner with 108 of 278 clocks differing from the RTL, every step of the token one clock later than the reference from the first step on. The top bench writes its waveforms on a 10 ns grid (`linearize`), and there the release of `hold`, which the release flip-flops drive just after a rising clock edge, crossed half of vdd 1.2 ps before that edge's own crossing, so the post script took the releasing edge as the first counting edge. `riesine_tools/token.py` now counts only the edges more than a quarter period after the release, and a test plants a release 0.1 ns before its edge. Read again with the mended script, that run's slow folder gives 0 differing clocks of 277, 39.054 kHz, 202.8 mV, 22.9 degrees and 40.5 us. The logic-alone bench writes the simulator's own time points and is not affected.
