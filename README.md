@@ -16,27 +16,27 @@ Riesine is a sine-stimulus macro for the cell-impedance spectroscopy of an autom
 
 ## 1. Results
 
-The table below gives the state of every row of the specification. The string and switch array is drawn (`doc/riesine_array.png`), and every bench of `signoff/riesine.toml` simulates its capacitance-extracted netlist, while the other blocks are schematic. Each figure names the bench and run that printed it. The top-bench figures at tt come from one run of `signoff sim signoff/riesine.toml top --corner tt` with the nested filter banks and the filter start from power-down, those at fast from one run of the same bench with the filter start but the earlier banks (schematic array), and those at slow from the clean-clone CI run before both changes. The filter figures come from the filter bench with the nested banks at each corner.
+The table below gives the state of every row of the specification. The string and switch array is drawn (`doc/riesine_array.png`), and every bench of `signoff/riesine.toml` simulates its capacitance-extracted netlist, while the other blocks are schematic. The top figures at tt and slow, the buffer phase margins and the filter peaking come from the clean-clone run of `.ci/run` on commit 4a19b2f, with the slow top folder read again by the mended post script of design note 52. The top figures at fast come from one earlier run of the top bench with the filter start but the earlier filter banks and the schematic array, the offset figures from the offset bench on the final schematic (design note 50), and the cutoffs from the filter bench with the nested banks (design note 48).
 
 | Row | Limit | Result | Source, bench and corners | State |
 |---|---|---|---|---|
-| sine_frequency | 39.0 to 39.125 kHz | 39.063 kHz (tt) | extracted array, top, tt | met |
-| sine_amplitude | 190 to 210 mV | 200.2 (tt), 200.1 (slow), 199.0 (fast) | top, tt slow fast | met |
-| cosine_lag | 8 to 35 deg | 24.5 (tt), 17.3 (slow), 19.4 (fast) | top, tt slow fast | met |
-| wake_up | at most 60 us | 40.7 (tt), 39.1 (slow), 40.3 (fast) | top, tt slow fast | met |
+| sine_frequency | 39.0 to 39.125 kHz | 39.111 kHz (tt) | extracted array, top, tt | met |
+| sine_amplitude | 190 to 210 mV | 201.3 (tt), 202.8 (slow), 199.0 (fast) | top, tt slow fast | met |
+| cosine_lag | 8 to 35 deg | 24.8 (tt), 22.9 (slow), 19.4 (fast, earlier banks) | top, tt slow fast | met |
+| wake_up | at most 60 us | 40.7 (tt), 40.5 (slow), 40.3 (fast) | top, tt slow fast | met |
 | powerdown_current | at most 5 uA | 0.271 uA after the first entry, 0.284 uA after the re-entry (fast) | schematic, top, fast | met |
 | active_power | at most 360 uW | 136.6 uW (tt) | extracted array, top, tt | met |
-| output_offset | 3 sigma within 15 mV | -13.4 mV at -40 C, -11.6 at 27 C, 13.0 at 125 C before the filter start | schematic, offset, tt, 30 samples at each temperature | met before the filter start |
+| output_offset | 3 sigma within 15 mV | -11.59 mV at -40 C, -9.97 at 27 C, +10.28 at 125 C | schematic, offset, tt, 30 samples at each temperature | met |
 | tap_error | 3 sigma within 0.1 % of span | -0.0545 % (tt) | extracted array, taps, 30 samples (`signoff run signoff/riesine_array.toml`) | met |
-| buffer_stability | at least 45 deg | 67.1 (tt), 75.5 (slow), 57.9 (fast) | schematic, buffer_loop | met |
-| filter_stability | at most 1.0 dB | 0.24 (tt), 0.12 (slow), 0.55 (fast) | schematic, filter | met |
+| buffer_stability | at least 45 deg | 59.7 (tt), 66.6 (slow), 51.4 (fast) | schematic, buffer_loop | met |
+| filter_stability | at most 1.0 dB | 0.36 (tt), 0.20 (slow), 0.74 (fast) | schematic, filter | met |
 | cutoff_200hz (stretch) | 150 to 250 Hz | 206 (tt), 229 (slow), 164 (fast) | schematic, filter | met |
 | sfdr, sfdr_stretch | at least 50 dB, 60 dB | model not built | model_sfdr | open |
 | model_agreement | within 2 % | model not built | agreement | open |
 | logic_bench | 0 failures | 0 | logic (Icarus, RTL and mapped netlist, OpenSTA limits) | met |
 | flow_setup_slack, flow_hold_slack, flow_route | at least 0 ns, 0 violations | flow not built | flow | open |
 
-The drawn array passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/riesine_array.toml`. The filter settings read 192 to 200 kHz, 18.0 to 21.2 kHz, 1.78 to 2.11 kHz and 164 to 229 Hz over the three corners. The top bench compares every select line and the slope with the RTL after each clock, and its post script fails the run if any clock differs. Every run above read 0 differing clocks of 277. One top run took 60.5 CPU-minutes at tt and 75.5 at fast (with both power-down phases) in the runs above, and 77.2 at slow in the CI run.
+The drawn array passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/riesine_array.toml`. The filter settings read 192 to 200 kHz, 18.0 to 21.2 kHz, 1.78 to 2.11 kHz and 164 to 229 Hz over the three corners. The top bench compares every select line and the slope with the RTL after each clock, and its post script fails the run if any clock differs. Every run above read 0 differing clocks of 277 (the slow CI folder after the mended post script). One top run took 55.5 CPU-minutes at tt and 64.0 at slow in the CI run (device bypass on), and 75.5 at fast with both power-down phases in the earlier run without bypass.
 
 ## 2. Set-up
 
