@@ -155,7 +155,7 @@ cw_clk    clk    0 40f
 cw_pd     pd     0 60f
 
 .ic v(vddl)=0
-.option klu bypass=1
+.option klu
 
 .control
 set num_threads=1

@@ -73,7 +73,7 @@ cload sine mid 100p
 xcosload cosine 0 0 vbench vbench cosine_b sky130_fd_sc_hd__inv_1
 
 .ic v(xdut.vddl)=0
-.option klu bypass=1
+.option klu
 
 .control
 set num_threads=1
