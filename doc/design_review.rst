@@ -154,7 +154,9 @@ The table lists every finding with its covering run and its result so far.
      - ngspice ``rusage`` of each top run, in the design notes
      - Not met. The 68 us sequence took 83, 97 and 109 CPU-minutes at tt,
        slow and fast, and the 56 us sequence 68.5, 77.2 and 77.1 in the
-       clean-clone CI run. The limit of 40 CPU-minutes stays open.
+       clean-clone CI run. Device bypass gave 55.5, 64.0 and 78.0 but lost
+       a state at fast in the whole circuit and was removed. The limit of
+       40 CPU-minutes stays open after three attempts.
    * - R16
      - The 20 kHz and 200 kHz settings read 25.3 kHz and 317 kHz at tt.
      - serious

@@ -36,7 +36,7 @@ The table below gives the state of every row of the specification. The string an
 | logic_bench | 0 failures | 0 | logic (Icarus, RTL and mapped netlist, OpenSTA limits) | met |
 | flow_setup_slack, flow_hold_slack, flow_route | at least 0 ns, 0 violations | flow not built | flow | open |
 
-The drawn array passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/riesine_array.toml`. The filter settings read 192 to 200 kHz, 18.0 to 21.2 kHz, 1.78 to 2.11 kHz and 164 to 229 Hz over the three corners. The top bench compares every select line and the slope with the RTL after each clock, and its post script fails the run if any clock differs. Every run above read 0 differing clocks of 277 (the slow CI folder after the mended post script). One top run took 55.5 CPU-minutes at tt and 64.0 at slow in the CI run (device bypass on), and 75.5 at fast with both power-down phases in the earlier run without bypass.
+The drawn array passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/riesine_array.toml`. The filter settings read 192 to 200 kHz, 18.0 to 21.2 kHz, 1.78 to 2.11 kHz and 164 to 229 Hz over the three corners. The top bench compares every select line and the slope with the RTL after each clock, and its post script fails the run if any clock differs. The runs in the table read 0 differing clocks of 277 (the slow CI folder after the mended post script). One top run took 55.5, 64.0 and 78.0 CPU-minutes at tt, slow and fast in the CI run, which used device bypass. At fast that run lost a state 1.7 us before the re-entry into power-down (9 of 277 clocks differ), so the top and logic-alone benches now run without bypass (design note 44), and the fast figures of the table come from the earlier run without it (75.5 CPU-minutes). The CI verdict of commit 4a19b2f was SIGNOFF FAIL for `signoff/riesine.toml`, because the top post script failed at slow (design note 52, mended since) and at fast (bypass), and SIGNOFF PASS for `signoff/riesine_array.toml`.
 
 ## 2. Set-up
 

@@ -287,7 +287,7 @@ Before the logic-alone qualification of the bench clock was complete, three opti
 
 Each run compared 37 or 38 clocks with the RTL, all of them in the wait on tap 16, and read no difference. Gear costs a third more, as in the tool notes. Device bypass saves a quarter of the time here, mostly in the load of the logic's transistors, which is more than the 5 % of section 24 over a run of the logic alone. A bypass setting is not qualified until the logic-alone bench reads no error with it at every corner.
 
-The logic-alone bench was then run at the three corners with `bypass=1` added (92 us, 457 clocks each), and read 0 token and 0 count errors at each, with the same rail dips as without it. Its analysis time was 3847, 4156 and 3820 s at tt, slow and fast against 4036, 4940 and 3870 s without bypass, so over the logic alone it saves about 5 % (the slow runs shared the cores differently). Both benches were then run with `bypass=1`. In the clean-clone CI run of commit 4a19b2f the top bench with bypass lost a state at the fast corner: at the clock of 86.25 us, 1.7 us before the re-entry into power-down, `sel8` sat between the logic levels, and from then on the token ran one step behind the RTL (9 of 277 clocks differ, read with the post script of section 52). The runs without bypass had read 0 of 277 at that corner twice, so bypass, qualified on the logic alone, is not exact in the whole circuit, and it is removed from both benches. The same CI run took 55.5 and 64.0 CPU-minutes at tt and slow with bypass, and the fast run about 85 CPU-minutes.
+The logic-alone bench was then run at the three corners with `bypass=1` added (92 us, 457 clocks each), and read 0 token and 0 count errors at each, with the same rail dips as without it. Its analysis time was 3847, 4156 and 3820 s at tt, slow and fast against 4036, 4940 and 3870 s without bypass, so over the logic alone it saves about 5 % (the slow runs shared the cores differently). Both benches were then run with `bypass=1`. In the clean-clone CI run of commit 4a19b2f the top bench with bypass lost a state at the fast corner: at the clock of 86.25 us, 1.7 us before the re-entry into power-down, `sel8` sat between the logic levels, and from then on the token ran one step behind the RTL (9 of 277 clocks differ, read with the post script of section 52). The runs without bypass had read 0 of 277 at that corner twice, so bypass, qualified on the logic alone, is not exact in the whole circuit, and it is removed from both benches. The same CI run took 55.5 and 64.0 CPU-minutes at tt and slow with bypass, and 78.0 at fast.
 
 ## 45. Cutoff settings off their names on one shared bank
 
