@@ -48,7 +48,7 @@ def plot(folder, output):
     for axis in axes:
         axis.grid(True, linewidth=0.3)
     corner = os.path.basename(os.path.normpath(folder))
-    figure.suptitle(f"Riesine top bench, 39.06 kHz, run folder {corner} (schematic)", fontsize=10)
+    figure.suptitle(f"Riesine top bench, 39.06 kHz, run folder {corner}", fontsize=10)
     figure.tight_layout()
     figure.savefig(output, dpi=80)
 

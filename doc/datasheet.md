@@ -2,7 +2,7 @@
 
 ## 1. Description
 
-Riesine generates a 200 mV peak-to-peak sine centred at 0.9 V from 4.77 Hz to 39.06 kHz off a 5 MHz clock, and a digital cosine that is high while the sine rises. A one-hot token steps up and down 33 taps of a string of 1000 res_high_po units whose taps follow a half sine between `refh` and `refl`. One walk up and down is 64 steps, so the output frequency is 5 MHz / (64 M) with M = 2^(div+1). A gm-C Butterworth biquad removes the staircase and a two-stage Miller buffer drives the electrode. All figures in this document come from schematic simulations and name their testbench. The state of every specification row is given in the README.
+Riesine generates a 200 mV peak-to-peak sine centred at 0.9 V from 4.77 Hz to 39.06 kHz off a 5 MHz clock, and a digital cosine that is high while the sine rises. A one-hot token steps up and down 33 taps of a string of 1000 res_high_po units whose taps follow a half sine between `refh` and `refl`. One walk up and down is 64 steps, so the output frequency is 5 MHz / (64 M) with M = 2^(div+1). A gm-C Butterworth biquad removes the staircase and a two-stage Miller buffer drives the electrode. All figures in this document come from schematic simulations, with the string array schematic or extracted as each says, and name their testbench. The state of every specification row is given in the README.
 
 ## 2. Pins
 
@@ -26,13 +26,13 @@ Each block is one subcircuit in `spice/`. The table below gives its main sizes a
 
 | Cell | Contents | Testbench |
 |---|---|---|
-| riesine_array | 1000 units of 5.73 by 3.5 um (about 271 kOhm at tt), 33 lvt transmission gates onto `dac`, a 480 um pfet_01v8 power-down switch at `refh` with its n-well on `refh` | taps |
+| riesine_array | drawn (`scripts/draw_array.tcl`), 1000 units of 5.73 by 3.5 um (about 271 kOhm at tt), 33 lvt transmission gates onto `dac`, a 480 um pfet_01v8 power-down switch at `refh` with its n-well on `refh` | taps |
 | riesine_ota | nfet_01v8_lvt followers into a PMOS pair with triode degeneration whose gate follows the pair's common source, current division for 8.9, 89 and 889 nS, and a separate fast path of about 4.4 uS for the 200 kHz setting | filter |
 | riesine_biquad | OTA1 and OTA2, nested cap_mim_m3_1 banks switched at their ground-side plate, fsel decode | filter, offset |
-| riesine_buffer | nfet_01v8_lvt input pair, 160 um lvt output device under a pfet_01v8_hvt power-down switch, 3.8 pF Miller capacitor with a 32 kOhm zero resistor | buffer_loop |
+| riesine_buffer | 60/2 um nfet_01v8 input pair, 160 um lvt output device under a pfet_01v8_hvt power-down switch, 3.8 pF Miller capacitor with a 32 kOhm zero resistor | buffer_loop |
 | riesine_bias | nfet_01v8 mirror of `ibias`, 1 uA to each OTA and 2 uA to the buffer | buffer_loop |
 | riesine_logic | 14-bit divider, 33-tap ring and slope from `rtl/riesine_logic.sv`, 295 sky130_fd_sc_hd cells after buffering to the library's slew and load limits | logic, top |
-| riesine | 5 um pfet_01v8_hvt header and 9.1 pF of decoupling on the logic rail, release synchroniser, cosine clamp, wire loads | top |
+| riesine | 5 um pfet_01v8_hvt header and 9.1 pF of decoupling on the logic rail, release synchroniser, cosine clamp, wire load estimates outside the drawn array | top |
 
 The filter settings are given below. The 200 kHz setting has its own fast path because the 889 nS path cannot be both fast and well matched at its current. The capacitor banks nest, so the 200 kHz setting uses the fixed plates alone and each lower setting adds banks, with C1 twice C2 in every setting. The cutoffs are from the filter testbench with each biquad driving the output buffer and the electrode load.
 
