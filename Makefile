@@ -136,7 +136,7 @@ $(QUALIFY:%=logic-qualify-%): logic-qualify-%: logic
 # systematic figure. The log is kept beside the run folders.
 
 CROSSINGS        := ss_cold,ff_hot_low,ss_hot_low,ff_cold_high,ss_passives_low,ff_passives_high
-CROSSING_BENCHES := taps offset filter buffer_loop logic_alone
+CROSSING_BENCHES := taps offset filter buffer_loop logic_alone wake
 
 
 crossings: logic

@@ -156,7 +156,15 @@ let peak[1] = vecmax(g1) - g1[0]
 let peak[2] = vecmax(g2) - g2[0]
 let peak[3] = vecmax(g3) - g3[0]
 let peaking_db = vecmax(peak)
+let peak_fsel0_db = peak[0]
+let peak_fsel1_db = peak[1]
+let peak_fsel2_db = peak[2]
+let peak_fsel3_db = peak[3]
 echo "peaking_db = $&peaking_db"
+echo "peak_fsel0_db = $&peak_fsel0_db"
+echo "peak_fsel1_db = $&peak_fsel1_db"
+echo "peak_fsel2_db = $&peak_fsel2_db"
+echo "peak_fsel3_db = $&peak_fsel3_db"
 
 let level0 = g0[0] - 3
 let level1 = g1[0] - 3

@@ -131,7 +131,8 @@ The table lists every finding with its covering run and its result so far.
      - OpenROAD's resizer buffers the mapped netlist to the library's max
        slew and capacitance and a fanout of 16 at tt, ss and ff. The bench
        clock adds a time point every 0.25 ns through each rising edge and
-       every 0.5 ns to 5 ns after it while the logic runs.
+       every 0.5 ns to 5 ns after it, and every 0.25 ns through each
+       falling edge and every 0.5 ns to 3 ns after it, while the logic runs.
      - ``make logic-limits`` and the logic tests (OpenSTA), ``token_errors``
        of ``top`` (its post script fails the run unless it is 0),
        ``make logic-qualify`` (outside CI)
@@ -140,9 +141,11 @@ The table lists every finding with its covering run and its result so far.
        68 us sequence) and over 277 clocks at every corner in the clean-clone
        CI run of the 56 us sequence. The logic-alone bench read 0 token
        and 0 count errors over 457 clocks (92 us) at tt, slow and fast,
-       with and without device bypass. At the crossing ff, 1.98 V, 125 C
-       with passives high it lost one count toggle across a falling clock
-       edge (open, design notes).
+       with and without device bypass, with time points after the rising
+       edges alone. At the crossing ff, 1.98 V, 125 C with passives high
+       that clock lost one count toggle across a falling clock edge; with
+       the falling-edge points the bench reads 0 at all six crossings
+       (20 us) and at fast over 457 clocks (design notes 53 and 56).
    * - R15
      - One top run takes more than 50 CPU-minutes, and exact logic costs
        about twice as much per simulated microsecond.
@@ -164,9 +167,10 @@ The table lists every finding with its covering run and its result so far.
        the 200 kHz, 200 Hz, 2 kHz and 20 kHz settings, with C1 = 2 C2 in
        each, and each fixed plate returns to vss through 45 kOhm.
      - ``filter`` at every corner
-     - Met. 192.3 / 199.9 / 190.7 kHz, 19.09 / 21.18 / 17.98 kHz,
-       1910 / 2106 / 1782 Hz and 205.9 / 228.8 / 164.1 Hz at tt / slow /
-       fast, peaking at most 0.55 dB.
+     - Met. With the fixed C2 plate 5 % smaller (design notes 56):
+       196.0 / 204.3 / 193.7 kHz, 18.94 / 21.00 / 17.85 kHz,
+       1921 / 2142 / 1774 Hz and 210.0 / 230.5 / 171.5 Hz at tt / slow /
+       fast, peaking at most 0.62 dB (schematic, filter bench).
    * - R17
      - The table said that the top bench reads both power-down entries, but
        it read only the re-entry.

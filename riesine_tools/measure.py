@@ -97,6 +97,61 @@ def frequency(edges):
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 
+def fitted_frequency(time, sine, begin, end, guess, harmonics=3, iterations=40):
+    """Frequency of a least-squares sine fit over [begin, end].
+
+    The fit is the four-parameter sine fit of IEEE Std 1057 (offset, cosine and
+    sine amplitudes, frequency) with the second to the given harmonic added at
+    multiples of the same frequency, so that the waveform's distortion does
+    not pull the fundamental over a span that is not a whole number of
+    periods. A drift of the midline still moves it. It starts from guess, takes Gauss-Newton steps in the frequency,
+    and weights each sample by its share of the time base. It reads every
+    sample of the span instead of two crossings, so a millivolt of simulator
+    noise at a crossing moves it far less. The span must hold at least one
+    period of guess, the fundamental must be the largest term of the fit, and
+    the result must stay within 20 % of guess.
+    """
+    time, sine = _check(time, sine)
+    if not (guess > 0 and math.isfinite(guess)):
+        raise MeasureError("the frequency guess must be positive")
+    if end - begin < 1 / guess:
+        raise MeasureError("the fit span holds less than one period")
+    inside = (time >= begin) & (time <= end)
+    if np.count_nonzero(inside) < 8 * harmonics:
+        raise MeasureError("too few samples for a sine fit")
+    centred = time[inside] - 0.5 * (begin + end)
+    values = sine[inside]
+    root_weights = np.sqrt(np.gradient(time[inside]))[:, None]
+    orders = np.arange(1, harmonics + 1)
+    omega = 2 * math.pi * guess
+    for _ in range(iterations):
+        angle = omega * np.outer(centred, orders)
+        basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(centred)])
+        weights = np.linalg.lstsq(basis * root_weights, values * root_weights[:, 0],
+                                  rcond=None)[0]
+        cosine_parts = weights[:harmonics]
+        sine_parts = weights[harmonics:2 * harmonics]
+        if math.hypot(cosine_parts[0], sine_parts[0]) < 1e-9:
+            raise MeasureError("the fit span holds no sine")
+        slope = ((np.cos(angle) * sine_parts - np.sin(angle) * cosine_parts) * orders).sum(axis=1)
+        jacobian = np.column_stack([basis, slope * centred])
+        residual = values - basis @ weights
+        step = np.linalg.lstsq(jacobian * root_weights, residual * root_weights[:, 0],
+                               rcond=None)[0][-1]
+        omega += step
+        if abs(step) <= 1e-10 * abs(omega):
+            break
+    else:
+        raise MeasureError("the sine fit did not converge")
+    amplitudes = np.hypot(cosine_parts, sine_parts)
+    if np.argmax(amplitudes) != 0:
+        raise MeasureError("a harmonic of the fit outweighs its fundamental")
+    frequency = omega / (2 * math.pi)
+    if abs(frequency / guess - 1) > 0.2:
+        raise MeasureError("the sine fit left 20 % of its guess")
+    return frequency
+
+
 def peak_to_peak(time, sine, edges):
     """Mean of max minus min over each period between the crossings."""
     time, sine = _check(time, sine)

@@ -5,8 +5,10 @@
 
 Reads top_wave.txt, and top_supply.txt where the run read the power-down
 current, which benches/top.sp writes in the run folder (default: $SIGNOFF_DIR,
-else the current folder), and prints freq_khz, vpp_mv, lag_deg, wake_us,
-token_errors and ipd_ua. It exits 1 when any clock differs from the RTL.
+else the current folder), and prints freq_khz (from a sine fit over the
+settled span), crossing_freq_khz (from the settled period's two crossings),
+vpp_mv, lag_deg, wake_us, token_errors and ipd_ua. It exits 1 when any
+clock differs from the RTL.
 """
 
 import os
@@ -52,9 +54,12 @@ def figures(waves):
     edges, level = measure.last_periods(time, sine, release, stop, SETTLED_PERIODS,
                                         SETTLED_DIRECTION)
     vpp = measure.peak_to_peak(time, sine, edges)
-    freq = measure.frequency(edges)
+    # The fit spans the settled period and whatever the run holds after it.
+    crossing_freq = measure.frequency(edges)
+    freq = measure.fitted_frequency(time, sine, edges[0], stop, crossing_freq)
     return {
         "freq_khz": freq / 1e3,
+        "crossing_freq_khz": crossing_freq / 1e3,
         "vpp_mv": vpp * 1e3,
         "lag_deg": measure.lag_degrees(time, sine, cosine, vdd, edges),
         "wake_us": measure.wake_up(time, sine, release, stop, vpp, level, 1 / freq) * 1e6,

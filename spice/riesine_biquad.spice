@@ -77,7 +77,7 @@ xc1m0  c1  bm1  sky130_fd_pr__cap_mim_m3_1 w=26.68 l=26.68  $ 2 x 1.44 pF, fsel 
 xc1m1  c1  bm1  sky130_fd_pr__cap_mim_m3_1 w=26.68 l=26.68
 xc1t0  c1  bt1  sky130_fd_pr__cap_mim_m3_1 w=19.72 l=19.72  $ 2 x 0.79 pF, fsel 0 and 2
 xc1t1  c1  bt1  sky130_fd_pr__cap_mim_m3_1 w=19.72 l=19.72
-xc2f   out d2   sky130_fd_pr__cap_mim_m3_1 w=36.83 l=36.83  $ 2.835 pF less the out parasitics
+xc2f   out d2   sky130_fd_pr__cap_mim_m3_1 w=35.9  l=35.9   $ 2.835 pF less the out parasitics, less 5 % for fsel 3 peaking under 1 dB at ss with passives low
 xc2b   out bc2  sky130_fd_pr__cap_mim_m3_1 w=28.35 l=28.35  $ 1.625 pF, half of xc1b0 and xc1b1
 xc2m   out bm2  sky130_fd_pr__cap_mim_m3_1 w=26.68 l=26.68  $ 1.44 pF, half of xc1m0 and xc1m1
 xc2t   out bt2  sky130_fd_pr__cap_mim_m3_1 w=19.72 l=19.72  $ 0.79 pF, half of xc1t0 and xc1t1

@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Power-down inverter
 * ------------------------------------------------------------------------------
-xpdp    pdb    pd     vdd   vdd  sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ hvt, low leakage while pdb is low
+xpdp    pdb    pd     vdd   vdd  sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.5  ad=0.16  as=0.16  pd=1.68   ps=1.68   $ hvt, low leakage while pdb is low; not 0.42 wide, whose ss model bin is invalid and leaks 0.66 uA at 125 C
 xpdn    pdb    pd     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.5  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ drives only switch gates
 
 * ------------------------------------------------------------------------------

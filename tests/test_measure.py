@@ -24,6 +24,77 @@ def staircase_free_sine(lag_deg, amplitude=0.1, start=0.0, stop=8 * PERIOD, step
     return time, sine, cosine
 
 
+def noisy_sine(freq, stop, drift=0.0, noise=0.5e-3, seed=7):
+    """Sine with a third harmonic 40 dB down, white noise and a linear drift."""
+    time = np.arange(0, stop, 10e-9)
+    phase = 2 * math.pi * freq * time + 0.3
+    noise_samples = np.random.default_rng(seed).normal(0, noise, time.size)
+    sine = 0.9 + 0.1 * np.sin(phase) + 1e-3 * np.sin(3 * phase) + drift * time + noise_samples
+    return time, sine
+
+
+def test_fitted_frequency_of_noisy_sine():
+    # 1.14 periods, as the top bench's settled span at the typical corner
+    time, sine = noisy_sine(FREQ, 1.14 * PERIOD)
+    assert measure.fitted_frequency(time, sine, 0, time[-1], 0.97 * FREQ) \
+        == pytest.approx(FREQ, abs=10)
+
+
+def test_fitted_frequency_is_not_pulled_by_a_harmonic():
+    # without noise the third harmonic leaves the fitted fundamental exact
+    time, sine = noisy_sine(FREQ, 1.14 * PERIOD, noise=0)
+    assert measure.fitted_frequency(time, sine, 0, time[-1], 1.03 * FREQ) \
+        == pytest.approx(FREQ, abs=0.1)
+
+
+def test_fitted_frequency_reads_a_doubled_frequency():
+    time, sine = noisy_sine(2 * FREQ, 2.3 * PERIOD)
+    assert measure.fitted_frequency(time, sine, 0, time[-1], 1.9 * FREQ) \
+        == pytest.approx(2 * FREQ, abs=10)
+
+
+def test_fitted_frequency_beats_two_crossings_on_slow_noise():
+    # 0.5 mV of noise that wanders over a microsecond, as the simulator's
+    # period-to-period differences of the sine, over 1.6 periods and 20 seeds
+    errors = {"crossings": [], "fit": []}
+    for seed in range(20):
+        time = np.arange(0, 1.6 * PERIOD, 10e-9)
+        knots = np.arange(0, time[-1] + 2e-6, 1e-6)
+        wander = np.interp(time, knots, np.random.default_rng(seed).normal(0, 0.5e-3, knots.size))
+        sine = 0.9 + 0.1 * np.sin(2 * math.pi * FREQ * time + 0.3) + wander
+        edges, _ = measure.last_periods(time, sine, 0, time[-1], 1, direction=-1)
+        crossing = measure.frequency(edges)
+        errors["crossings"].append(crossing - FREQ)
+        errors["fit"].append(measure.fitted_frequency(time, sine, edges[0], time[-1], crossing)
+                             - FREQ)
+    spread = {name: math.sqrt(np.mean(np.square(values))) for name, values in errors.items()}
+    assert spread["fit"] < 0.75 * spread["crossings"]
+    assert spread["fit"] < 25
+
+
+def test_fitted_frequency_refuses_short_flat_and_garbled_spans():
+    time, sine = noisy_sine(FREQ, 2 * PERIOD)
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_frequency(time, sine, 0, 0.8 * PERIOD, FREQ)
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_frequency(time, np.full_like(time, 0.9), 0, time[-1], FREQ)
+    garbled = sine.copy()
+    garbled[100] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_frequency(time, garbled, 0, time[-1], FREQ)
+    with pytest.raises(measure.MeasureError):
+        measure.fitted_frequency(time, sine, 0, time[-1], 0.0)
+
+
+def test_fitted_frequency_refuses_a_guess_far_off():
+    # from half the frequency the sine fits as the second harmonic, and from
+    # 0.7 of it the fit leaves 20 % of its guess
+    time, sine = noisy_sine(FREQ, 2.5 * PERIOD)
+    for guess in (FREQ / 2, 0.7 * FREQ):
+        with pytest.raises(measure.MeasureError):
+            measure.fitted_frequency(time, sine, 0, time[-1], guess)
+
+
 # ------------------------------------------------------------------------------
 # Crossings and frequency
 # ------------------------------------------------------------------------------

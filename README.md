@@ -59,9 +59,10 @@ The project's sign-off is the `signoff` command. Only a run whose last line read
 |---|---|
 | `spice/` | one hand-written subcircuit per block; `riesine_array.spice` is written by `scripts/gen_array.py` |
 | `scripts/draw_array.tcl` | Magic script that draws the string and switch array into `build/array/` |
+| `scripts/check_model_bins.py` | runs ngspice's model parameter checks on every MOSFET geometry of `spice/` at tt, ss and ff, -40, 27 and 125 C (part of `make test`) |
 | `rtl/riesine_logic.sv` | divider, token ring and slope, mapped to sky130_fd_sc_hd and buffered to the library's limits by `make logic` |
-| `benches/` | ngspice testbenches: top, taps, offset, filter, buffer_loop, and the logic-alone bench with its own configuration |
-| `riesine_tools/` | measurement code for the testbenches (frequency, amplitude, lag, wake-up, worst reading, clock-by-clock comparison with the RTL) |
+| `benches/` | ngspice testbenches: top, taps, offset, filter, buffer_loop, the logic-alone and wake benches with their own configurations, and the crossings configuration |
+| `riesine_tools/` | measurement code for the testbenches (frequency from a sine fit, amplitude, lag, wake-up, worst reading, clock-by-clock comparison with the RTL) |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review findings and design notes |
 | `tests/` | tests of the measurement code and the logic, and the planted faults (`tests/faults/`) |

@@ -441,3 +441,44 @@ The extra 2.6 nA at fast and 125 C comes with the new devices; which of them lea
 ## 52. Release edge counted on the written waveform
 
 The clean-clone CI run of commit 4a19b2f failed its top bench at the slow corner with 108 of 278 clocks differing from the RTL, every step of the token one clock later than the reference from the first step on. The top bench writes its waveforms on a 10 ns grid (`linearize`), and there the release of `hold`, which the release flip-flops drive just after a rising clock edge, crossed half of vdd 1.2 ps before that edge's own crossing, so the post script took the releasing edge as the first counting edge. `riesine_tools/token.py` now counts only the edges more than a quarter period after the release, and a test plants a release 0.1 ns before its edge. Read again with the mended script, that run's slow folder gives 0 differing clocks of 277, 39.054 kHz, 202.8 mV, 22.9 degrees and 40.5 us. The logic-alone bench writes the simulator's own time points and is not affected.
+
+## 53. Bench clock with dense time points through the falling edge
+
+Section 49 left a lost `count_0` toggle at ff_passives_high, in one 0.7 ns step across a falling clock edge, where the flip-flops' master latches open and the bench clock put no time point of its own. `benches/bench_clock.spice` now has two more tick sources into 1 GOhm: a time point every 0.25 ns through each 1 ns fall and every 0.5 ns up to 3 ns after the fall starts (eight more time points per clock). The top bench and the logic-alone bench both take it, so the setting is qualified again with `make -j3 logic-qualify` (92 us at tt, slow and fast) and with the logic-alone bench of `make crossings` at the six crossings (20 us). The results follow.
+
+## 54. Frequency from a sine fit
+
+The top bench's sine is not periodic to better than about a millivolt: in the clean-clone CI run of commit 4a19b2f, `sine` one period apart (25.6 us, where the `dac` staircase repeats within 0.06 mV) differed by -0.9 to +0.9 mV between 20 and 60 us after release at tt, slow and fast. That is the size of ngspice's default relative tolerance (1e-3, which the bench keeps) on a 0.9 V node; the cause was not traced further. At the midline the sine moves 24.5 mV per microsecond, so a millivolt moves a crossing by about 40 ns, and the frequency from two downward crossings one period apart read 39.111, 39.054 and 39.018 kHz at tt, slow and fast for a staircase of exactly 39.0625 kHz. The tt figure came 14 Hz from the 39.125 kHz limit of `sine_frequency` by the measurement's own error.
+
+`riesine_tools/measure.py` now fits the sine over the settled span, from the first downward crossing of the settled period to the re-entry into power-down or the end of the run (1.14 periods at tt), with the four-parameter fit of IEEE Std 1057 (offset, cosine and sine amplitudes, frequency) and its second and third harmonics at multiples of the same frequency, started from the two-crossing figure. `top_post.py` prints the fit as `freq_khz` and the two-crossing figure as `crossing_freq_khz`. Read again from the folders of that CI run, the fit gives 39.053, 39.064 and 39.063 kHz. A first version without the harmonics was pulled 18 Hz by a third harmonic 40 dB down over 1.14 periods, and a version with a linear drift term read 39.26 and 38.73 kHz at tt and fast, because over little more than one period a drift trades against the frequency; both were dropped. A version with harmonics fits a sine as the second harmonic of half its frequency when started there, so the fit refuses a result whose fundamental is not its largest term. The tests read a noisy sine with a harmonic back within 10 Hz and a doubled frequency as doubled, show the fit's spread over 20 seeds of wandering 0.5 mV noise below three quarters of the two-crossing figure's, and refuse a short span, a flat or garbled signal and a guess far off.
+
+## 55. Model bins with invalid parameters at ss
+
+The wake bench at the crossings (section 56) read 651.8 nA of power-down current at ss, 1.62 V, 125 C against 16 nA at ff and the same supply and temperature. An operating point of that deck with every device's current printed put 641 nA in `xpdp` of the buffer (pfet_01v8_hvt 0.42/0.5, gate at its source) and the same in the nfet it drives. The same device alone, at ss and 125 C with the gate at the source, read 0.66 uA with signoff's `ng_nomodcheck` and about 2 pA at 0.55/0.5 and 0.42/1; without `ng_nomodcheck`, ngspice refuses its ss model bin as fatal (negative Dsub, Pclm not positive). signoff skips the model checks, so the bin ran with those parameters. A sweep of every MOSFET geometry of `spice/` at tt, ss and ff and -40, 27 and 125 C with the checks on found one more, pfet_01v8 1/20 at ss (Pclm negative), the hold detector's tail copy in the OTA.
+
+`xpdp` is now 0.55/0.5 and the tail copy 0.9/18 (the same W/L). With them, the wake bench reads 10.7 nA at ss, 1.62 V, 125 C and 0.24 nA at ss, 1.62 V, -40 C (18.2 nA before, the slow figure of section 51 included). `scripts/check_model_bins.py` runs the sweep on every netlist of `spice/` in `make test` and fails on any fatal model; `tests/cases/model_bins_bad.spice` holds the two old geometries and a clean one, and the test run at 27 C must name the two at ss and at no other process corner.
+
+## 56. Block benches at the crossings on the final schematic
+
+`make crossings` was run again on the final schematic (the offset margin of section 50) with the bench clock of section 53 and the wake bench added to `benches/crossings.toml`. The taps, offset, buffer_loop and logic-alone figures below come from that run (`build/signoff/crossings.log`), before the changes of section 55 and the C2 trim below. The filter figures come from `signoff sim benches/crossings.toml filter --corner ... --samples 0` after the trim, and the wake figures from the same command for the wake bench after the changes of section 55. All figures are schematic.
+
+| Crossing | Phase margin | Peaking (fsel 3) | fc200_hz | fc2k_hz | fc20k_hz | fc200k_hz | Tap error | Offset | Logic errors in 97 clocks | Wake excursion, settle, pd current |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 61.9 deg | 0.38 dB | 261.9 | 2441 | 24145 | 244.2 k | -0.043 % | -2.31 mV | 0 | -20.9 mV, 9.6 us, 0.24 nA |
+| ff_hot_low | 58.3 deg | 0.32 dB | 148.4 | 1529 | 15263 | 160.8 k | -0.012 % | -1.89 mV | 0 | -17.4 mV, 6.9 us, 16.0 nA |
+| ss_hot_low | 58.9 deg | 0.47 dB | 164.4 | 1676 | 16760 | 179.7 k | -0.014 % | -1.65 mV | 0 | -17.6 mV, 7.3 us, 10.7 nA |
+| ff_cold_high | 61.2 deg | 0.15 dB | 237.5 | 2195 | 21467 | 213.7 k | -0.017 % | -0.41 mV | 0 | -15.4 mV, 8.7 us, 0.35 nA |
+| ss_passives_low | 54.9 deg | 0.87 dB | 300.6 | 2811 | 28088 | 292.6 k | -0.050 % | -2.32 mV | 0 | -24.8 mV, 9.4 us, 0.24 nA |
+| ff_passives_high | 65.5 deg | 0.10 dB | 132.9 | 1358 | 13492 | 137.4 k | -0.012 % | +3.83 mV | 0 | -9.5 mV, 10.9 us, 16.2 nA |
+
+With the new bench clock the logic-alone bench counted right at all six crossings, ff_passives_high included, at 875 to 1076 CPU-seconds for 20 us (13100 to 13856 time points) against 655 to 885 s (9750 to 10730) with the rising edges alone, so the falling-edge points cost about a quarter more.
+
+Before the trim, the filter bench read 1.011 dB of peaking at fsel 3 at ss_passives_low, over the 1.0 dB of `filter_stability`; the larger buffer pair and the cascoded dividers of section 50 had raised it from 0.77 dB. The fsel 3 peaking comes from the OTAs' excess phase, and at ss with passives low the 45 kOhm plate resistors, whose lead hides part of it, are low. The fixed C2 plate is now 5 % smaller (35.9 um square for 36.83), which lowers the designed Q of the 200 kHz setting by about 2.5 % and of the others, where the plate is part of a larger C2, by less. On the ss_passives_low filter deck a 3 % smaller plate read 0.929 dB and a 5 % smaller one 0.875 dB. The trim moved the fsel 3 peaking at the three corners to 0.27, 0.13 and 0.62 dB (0.36, 0.20 and 0.74 dB before) and the cutoffs by up to 2 % (`signoff sim signoff/riesine.toml filter --corner tt,slow,fast`):
+
+| Corner | Peaking per setting (fsel 0/1/2/3) | fc200_hz | fc2k_hz | fc20k_hz | fc200k_hz |
+|---|---|---|---|---|---|
+| tt | 0.04 / 0.13 / 0.13 / 0.27 dB | 210.0 | 1921 | 18938 | 196.0 k |
+| slow | 0.05 / 0.13 / 0.13 / 0.13 dB | 230.5 | 2142 | 21004 | 204.3 k |
+| fast | 0 / 0.09 / 0.16 / 0.62 dB | 171.5 | 1774 | 17847 | 193.7 k |
+
+`buffer_stability` and `filter_stability` now hold at every crossing. The cutoffs still leave 25 % of their names at the two passives crossings (every setting) and the 200 Hz setting also at ss_cold and ff_hot_low, as in section 49, and stay listed in `signoff/pending`. The wake bench settles within 11 us and stays within 25 mV of 0.9 V at every crossing.
