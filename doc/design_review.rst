@@ -165,7 +165,8 @@ The table lists every finding with its covering run and its result so far.
      - serious
      - Nested capacitor banks give C1 of 5.67, 10.5, 11.8 and 13.38 pF for
        the 200 kHz, 200 Hz, 2 kHz and 20 kHz settings, with C1 = 2 C2 in
-       each, and each fixed plate returns to vss through 45 kOhm.
+       each bank and the fixed C2 plate 5 % short of half the fixed C1
+       plates, and each fixed plate returns to vss through 45 kOhm.
      - ``filter`` at every corner
      - Met. With the fixed C2 plate 5 % smaller (design notes 56):
        196.0 / 204.3 / 193.7 kHz, 18.94 / 21.00 / 17.85 kHz,

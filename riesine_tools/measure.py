@@ -104,10 +104,10 @@ def fitted_frequency(time, sine, begin, end, guess, harmonics=3, iterations=40):
     sine amplitudes, frequency) with the second to the given harmonic added at
     multiples of the same frequency, so that the waveform's distortion does
     not pull the fundamental over a span that is not a whole number of
-    periods. A drift of the midline still moves it. It starts from guess, takes Gauss-Newton steps in the frequency,
-    and weights each sample by its share of the time base. It reads every
-    sample of the span instead of two crossings, so a millivolt of simulator
-    noise at a crossing moves it far less. The span must hold at least one
+    periods. A drift of the midline still moves it. It starts from guess,
+    takes Gauss-Newton steps in the frequency, and weights each sample by its
+    share of the time base. It reads every sample of the span instead of two
+    crossings, so a millivolt of simulator noise at a crossing moves it less. The span must hold at least one
     period of guess, the fundamental must be the largest term of the fit, and
     the result must stay within 20 % of guess.
     """

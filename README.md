@@ -10,7 +10,7 @@ Riesine is a sine-stimulus macro for the cell-impedance spectroscopy of an autom
        └──────── 33 transmission gates ───────┘
                          │ dac
                          ▼
- fsel[1:0] ─► gm-C biquad (OTA1, OTA2, C1 = 2 C2) ─► Miller buffer ─► sine
+ fsel[1:0] ─► gm-C biquad (OTA1, OTA2, C1 ≈ 2 C2) ─► Miller buffer ─► sine
  ibias ─► bias mirror ─► OTAs, buffer          pd ─► synchroniser, header, switches
 ```
 
