@@ -34,14 +34,14 @@ Each block is one subcircuit in `spice/`. The table below gives its main sizes a
 | riesine_logic | 14-bit divider, 33-tap ring and slope from `rtl/riesine_logic.sv`, 295 sky130_fd_sc_hd cells after buffering to the library's slew and load limits | logic, top |
 | riesine | 5 um pfet_01v8_hvt header and 9.1 pF of decoupling on the logic rail, release synchroniser, cosine clamp, wire load estimates outside the drawn array | top |
 
-The filter settings are given below. The 200 kHz setting has its own fast path because the 889 nS path cannot be both fast and well matched at its current. The capacitor banks nest, so the 200 kHz setting uses the fixed plates alone and each lower setting adds banks, with C1 twice C2 in every setting. The cutoffs are from the filter testbench with each biquad driving the output buffer and the electrode load.
+The filter settings are given below. The 200 kHz setting has its own fast path because the 889 nS path cannot be both fast and well matched at its current. The capacitor banks nest, so the 200 kHz setting uses the fixed plates alone and each lower setting adds banks, with C1 twice C2 in every bank and the fixed C2 plate 5 % short of half the fixed C1 plates, which lowers the peaking of the 200 kHz setting. The cutoffs are from the filter testbench with each biquad driving the output buffer and the electrode load (`signoff sim signoff/riesine.toml filter --corner tt,slow,fast`, design notes 56).
 
 | fsel | Cutoff | Transconductance | C1, C2 | Cutoff at tt, slow, fast (filter) |
 |---|---|---|---|---|
-| 0 | 200 Hz | 8.9 nS | 10.5 pF, 5.25 pF | 205.9, 228.8, 164.1 Hz |
-| 1 | 2 kHz | 89 nS | 11.8 pF, 5.9 pF | 1.910, 2.106, 1.782 kHz |
-| 2 | 20 kHz | 889 nS nominal, 982 nS at tt | 13.38 pF, 6.69 pF | 19.09, 21.18, 17.98 kHz |
-| 3 | 200 kHz | about 4.4 uS | 5.67 pF, 2.84 pF | 192.3, 199.9, 190.7 kHz |
+| 0 | 200 Hz | 8.9 nS | 10.5 pF, 5.1 pF | 210.0, 230.5, 171.5 Hz |
+| 1 | 2 kHz | 89 nS | 11.8 pF, 5.8 pF | 1.921, 2.142, 1.774 kHz |
+| 2 | 20 kHz | 889 nS nominal, 961 nS at tt | 13.38 pF, 6.55 pF | 18.94, 21.00, 17.85 kHz |
+| 3 | 200 kHz | about 4.4 uS | 5.67 pF, 2.70 pF | 196.0, 204.3, 193.7 kHz |
 
 ## 4. Power-down and Start
 
@@ -57,4 +57,4 @@ Each row of the specification is printed by one testbench of `signoff/riesine.to
 | slow | ss | 1.62 V | -40 C | high |
 | fast | ff | 1.98 V | 125 C | low |
 
-The offset and tap rows use 30 fixed-seed mismatch samples at the typical corner, the offset row at -40, 27 and 125 C. The top testbench runs the whole circuit with the logic as kit cells and real clock edges, from power-down on a dead logic rail (32 us at the fast corner, 2 us elsewhere) through the 64-clock wait and two output periods. ngspice's error control takes steps of several hundred picoseconds through the cells' switching after a clock edge and can lose a flip-flop state there, so the bench clock adds a time point every 0.25 ns through each rising edge and every 0.5 ns up to 5 ns after it while the logic runs. The testbench compares every select line and the slope with the RTL after each clock and prints the count of differing clocks as `token_errors`. Its post script fails the run if that count is not 0.
+The offset and tap rows use 30 fixed-seed mismatch samples at the typical corner, the offset row at -40, 27 and 125 C. The top testbench runs the whole circuit with the logic as kit cells and real clock edges, from power-down on a dead logic rail (32 us at the fast corner, 2 us elsewhere) through the 64-clock wait and two output periods. ngspice's error control takes steps of several hundred picoseconds through the cells' switching after a clock edge and can lose a flip-flop state there, so the bench clock adds a time point every 0.25 ns through each rising edge and every 0.5 ns up to 5 ns after it, and every 0.25 ns through each falling edge and every 0.5 ns up to 3 ns after it, while the logic runs. The testbench compares every select line and the slope with the RTL after each clock and prints the count of differing clocks as `token_errors`. Its post script fails the run if that count is not 0.
