@@ -444,7 +444,15 @@ The clean-clone CI run of commit 4a19b2f failed its top bench at the slow corner
 
 ## 53. Bench clock with dense time points through the falling edge
 
-Section 49 left a lost `count_0` toggle at ff_passives_high, in one 0.7 ns step across a falling clock edge, where the flip-flops' master latches open and the bench clock put no time point of its own. `benches/bench_clock.spice` now has two more tick sources into 1 GOhm: a time point every 0.25 ns through each 1 ns fall and every 0.5 ns up to 3 ns after the fall starts (eight more time points per clock). The top bench and the logic-alone bench both take it, so the setting is qualified again with `make -j3 logic-qualify` (92 us at tt, slow and fast) and with the logic-alone bench of `make crossings` at the six crossings (20 us). The results follow.
+Section 49 left a lost `count_0` toggle at ff_passives_high, in one 0.7 ns step across a falling clock edge, where the flip-flops' master latches open and the bench clock put no time point of its own. `benches/bench_clock.spice` now has two more tick sources into 1 GOhm: a time point every 0.25 ns through each 1 ns fall and every 0.5 ns up to 3 ns after the fall starts (eight more time points per clock). The top bench and the logic-alone bench both take it, so the setting is qualified again with `make -j3 logic-qualify` (92 us at tt, slow and fast) and with the logic-alone bench of `make crossings` at the six crossings (20 us, section 56).
+
+| Corner | Clocks | token_errors | count_errors | rail_dip_mv | CPU s (rising edges alone) | Time points |
+|---|---|---|---|---|---|---|
+| tt | 457 | 0 | 0 | 90.5 | 4509 (4036) | 61800 |
+| slow | 457 | 0 | 0 | 69.5 | 5150 (4940) | 63498 |
+| fast | 457 | 0 | 0 | 132.8 | 4171 (3870) | 61584 |
+
+The three runs shared the 8 cores with three to six other runs, and the last quarter of them with a clean-clone CI run. The setting with points through both edges is qualified at the three corners and the six crossings.
 
 ## 54. Frequency from a sine fit
 
