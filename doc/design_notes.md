@@ -452,7 +452,7 @@ Section 49 left a lost `count_0` toggle at ff_passives_high, in one 0.7 ns step 
 | slow | 457 | 0 | 0 | 69.5 | 5150 (4940) | 63498 |
 | fast | 457 | 0 | 0 | 132.8 | 4171 (3870) | 61584 |
 
-The three runs shared the 8 cores with three to six other runs, and the last quarter of them with a clean-clone CI run. The setting with points through both edges is qualified at the three corners and the six crossings.
+The three runs shared the 8 cores with three to six other runs, and the slow run its last 22 minutes with a clean-clone CI run as well. The setting with points through both edges is qualified at the three corners and the six crossings.
 
 ## 54. Frequency from a sine fit
 
