@@ -139,7 +139,8 @@ The table lists every finding with its covering run and its result so far.
      - No limit violation at any of the three Liberty corners. ``top`` read
        token_errors 0 over 337 clocks at tt, slow and fast (runs of the
        68 us sequence) and over 277 clocks at every corner in the clean-clone
-       CI run of the 56 us sequence. The logic-alone bench read 0 token
+       CI runs of the 56 us sequence, the last one (commit d06830a) with the
+       falling-edge points. The logic-alone bench read 0 token
        and 0 count errors over 457 clocks (92 us) at tt, slow and fast,
        with and without device bypass, with time points after the rising
        edges alone. At the crossing ff, 1.98 V, 125 C with passives high
@@ -158,7 +159,9 @@ The table lists every finding with its covering run and its result so far.
      - Not met. The 68 us sequence took 83, 97 and 109 CPU-minutes at tt,
        slow and fast, and the 56 us sequence 68.5, 77.2 and 77.1 in the
        clean-clone CI run. Device bypass gave 55.5, 64.0 and 78.0 but lost
-       a state at fast in the whole circuit and was removed. The limit of
+       a state at fast in the whole circuit and was removed. With the
+       falling-edge clock points and without bypass the clean-clone CI run
+       of commit d06830a took 58.3, 67.3 and 78.4. The limit of
        40 CPU-minutes stays open after three attempts.
    * - R16
      - The 20 kHz and 200 kHz settings read 25.3 kHz and 317 kHz at tt.
@@ -180,8 +183,8 @@ The table lists every finding with its covering run and its result so far.
        rail after 32 us and the re-entry from operation after 32 us, and
        ``ipd_ua`` is the larger.
      - ``top`` at fast (ipd_ua)
-     - 0.271 uA after the first entry and 0.284 uA after the re-entry at
-       fast (top bench with the R19 repair, schematic).
+     - 0.274 uA after the first entry and 0.287 uA after the re-entry at
+       fast (clean-clone CI run of commit d06830a, extracted array).
    * - R18
      - The filter bench loads the biquad with 50 fF instead of the buffer.
      - serious
@@ -206,7 +209,11 @@ The table lists every finding with its covering run and its result so far.
        array) read 198.98 mV, 39.062 kHz, 19.4 deg, 40.3 us and 0.271 /
        0.284 uA, the output held at 0.9 V through the power-down and within
        about 10 mV of it after release. Before the repair it rose to 1.59 V
-       and read 176 mV.
+       and read 176 mV. In the clean-clone CI run of commit d06830a (final
+       schematic, extracted array) it read 201.0 mV, 39.062 kHz, 25.9 deg,
+       40.8 us and 0.274 / 0.287 uA at fast, and ``offset`` +12.05 mV
+       3 sigma at 125 C. The wake bench settles within 11 us at the three
+       corners and the six crossings (design notes 55 and 56).
    * - R20
      - About 150 us of top sequence at 18 to 27 CPU-seconds per simulated
        microsecond passes 40 CPU-minutes at slow before any analog node.
@@ -229,8 +236,10 @@ The table lists every finding with its covering run and its result so far.
      - The logic-alone bench runs from the header-switched rail with its
        decoupling and reads the dip, and ``top`` counts token errors.
      - ``logic_alone`` (``make logic-qualify``), ``top``
-     - 73.8 mV largest dip at tt over 77 clocks (logic-alone bench, 18 us).
-       ``top`` read 0 token errors at every corner.
+     - Largest dip 90.5, 69.5 and 132.8 mV at tt, slow and fast over
+       457 clocks (logic-alone bench, 92 us, falling-edge points), with 0
+       token and 0 count errors. ``top`` read 0 token errors at every
+       corner.
    * - R23
      - A count error in the wait, or a second token, moves no locked figure.
      - serious

@@ -16,27 +16,27 @@ Riesine is a sine-stimulus macro for the cell-impedance spectroscopy of an autom
 
 ## 1. Results
 
-The table below gives the state of every row of the specification. The string and switch array is drawn (`doc/riesine_array.png`), and every bench of `signoff/riesine.toml` simulates its capacitance-extracted netlist, while the other blocks are schematic. The top figures at tt and slow, the buffer phase margins and the filter peaking come from the clean-clone run of `.ci/run` on commit 4a19b2f, with the slow top folder read again by the mended post script of design note 52. The top figures at fast come from one earlier run of the top bench with the filter start but the earlier filter banks and the schematic array, the offset figures from the offset bench on the final schematic (design note 50), and the cutoffs from the filter bench with the nested banks (design note 48).
+The table below gives the state of every row of the specification. The string and switch array is drawn (`doc/riesine_array.png`), and every bench of `signoff/riesine.toml` simulates its capacitance-extracted netlist, while the other blocks are schematic. Every figure in the table comes from the clean-clone run of `.ci/run` on commit d06830a (empty HOME), in which `signoff run signoff/riesine.toml` ended SIGNOFF OPEN with only the model and flow rows open, and `signoff run signoff/riesine_array.toml` ended SIGNOFF PASS.
 
 | Row | Limit | Result | Source, bench and corners | State |
 |---|---|---|---|---|
-| sine_frequency | 39.0 to 39.125 kHz | 39.111 kHz (tt) | extracted array, top, tt | met |
-| sine_amplitude | 190 to 210 mV | 201.3 (tt), 202.8 (slow), 199.0 (fast) | top, tt slow fast | met |
-| cosine_lag | 8 to 35 deg | 24.8 (tt), 22.9 (slow), 19.4 (fast, earlier banks) | top, tt slow fast | met |
-| wake_up | at most 60 us | 40.7 (tt), 40.5 (slow), 40.3 (fast) | top, tt slow fast | met |
-| powerdown_current | at most 5 uA | 0.271 uA after the first entry, 0.284 uA after the re-entry (fast) | schematic, top, fast | met |
-| active_power | at most 360 uW | 136.6 uW (tt) | extracted array, top, tt | met |
-| output_offset | 3 sigma within 15 mV | -11.59 mV at -40 C, -9.97 at 27 C, +10.28 at 125 C | schematic, offset, tt, 30 samples at each temperature | met |
-| tap_error | 3 sigma within 0.1 % of span | -0.0545 % (tt) | extracted array, taps, 30 samples (`signoff run signoff/riesine_array.toml`) | met |
+| sine_frequency | 39.0 to 39.125 kHz | 39.062 kHz (tt) | extracted array, top, tt | met |
+| sine_amplitude | 190 to 210 mV | 200.3 (tt), 200.8 (slow), 201.0 (fast) | extracted array, top, tt slow fast | met |
+| cosine_lag | 8 to 35 deg | 24.4 (tt), 22.9 (slow), 25.9 (fast) | extracted array, top, tt slow fast | met |
+| wake_up | at most 60 us | 40.7 (tt), 40.6 (slow), 40.8 (fast) | extracted array, top, tt slow fast | met |
+| powerdown_current | at most 5 uA | 0.274 uA after the first entry, 0.287 uA after the re-entry (fast) | extracted array, top, fast | met |
+| active_power | at most 360 uW | 136.3 uW (tt) | extracted array, top, tt | met |
+| output_offset | 3 sigma within 15 mV | +11.04 / -9.95 mV at -40 C, +11.02 / -8.68 at 27 C, +12.05 / -7.88 at 125 C | schematic, offset, tt, 30 samples at each temperature | met |
+| tap_error | 3 sigma within 0.1 % of span | -0.0545 % (tt) | extracted array, taps, 30 samples | met |
 | buffer_stability | at least 45 deg | 59.7 (tt), 66.6 (slow), 51.4 (fast) | schematic, buffer_loop | met |
-| filter_stability | at most 1.0 dB | 0.36 (tt), 0.20 (slow), 0.74 (fast) | schematic, filter | met |
-| cutoff_200hz (stretch) | 150 to 250 Hz | 206 (tt), 229 (slow), 164 (fast) | schematic, filter | met |
+| filter_stability | at most 1.0 dB | 0.27 (tt), 0.13 (slow), 0.62 (fast) | schematic, filter | met |
+| cutoff_200hz (stretch) | 150 to 250 Hz | 210.0 (tt), 230.5 (slow), 171.5 (fast) | schematic, filter | met |
 | sfdr, sfdr_stretch | at least 50 dB, 60 dB | model not built | model_sfdr | open |
 | model_agreement | within 2 % | model not built | agreement | open |
 | logic_bench | 0 failures | 0 | logic (Icarus, RTL and mapped netlist, OpenSTA limits) | met |
 | flow_setup_slack, flow_hold_slack, flow_route | at least 0 ns, 0 violations | flow not built | flow | open |
 
-The drawn array passes DRC (KLayout and Magic), LVS and extraction in `signoff run signoff/riesine_array.toml`. The filter settings read 192 to 200 kHz, 18.0 to 21.2 kHz, 1.78 to 2.11 kHz and 164 to 229 Hz over the three corners. The top bench compares every select line and the slope with the RTL after each clock, and its post script fails the run if any clock differs. The runs in the table read 0 differing clocks of 277 (the slow CI folder after the mended post script). One top run took 55.5, 64.0 and 78.0 CPU-minutes at tt, slow and fast in the CI run, which used device bypass. At fast that run lost a state 1.7 us before the re-entry into power-down (9 of 277 clocks differ), so the top and logic-alone benches now run without bypass (design note 44), and the fast figures of the table come from the earlier run without it (75.5 CPU-minutes). The CI verdict of commit 4a19b2f was SIGNOFF FAIL for `signoff/riesine.toml`, because the top post script failed at slow (design note 52, mended since) and at fast (bypass), and SIGNOFF PASS for `signoff/riesine_array.toml`.
+The drawn array passes DRC (KLayout and Magic), LVS and extraction and reads a tap error of -0.0545 % (3 sigma, 30 samples, extracted) in `signoff run signoff/riesine_array.toml`. The filter settings read 196.0 / 204.3 / 193.7 kHz, 18.94 / 21.00 / 17.85 kHz, 1.921 / 2.142 / 1.774 kHz and 210.0 / 230.5 / 171.5 Hz at tt / slow / fast (design notes 56). The frequency is read by a sine fit over the settled span (design notes 54); two crossings of the settled period read 39.0625, 39.0624 and 39.063 kHz in the same run. The top bench compares every select line and the slope with the RTL after each clock, and its post script fails the run if any clock differs; all three corners read 0 differing clocks of 277. One top run took 58.3, 67.3 and 78.4 CPU-minutes at tt, slow and fast, against the 40 that the top-bench budget asks for (pending, `top_runtime`). The buffer compensation fault is caught by `buffer_stability` (24.3 to 26.4 degrees) and the array's tap fault by LVS.
 
 ## 2. Set-up
 
@@ -47,7 +47,7 @@ The project needs ngspice, Yosys, OpenROAD with OpenSTA, Icarus Verilog, Magic, 
 | `make top` | the main job: the whole circuit at 39.06 kHz at the typical corner (`signoff sim signoff/riesine.toml top --corner tt`), printing its figures and plotting sine, cosine and supply current to `build/top_tt.png` |
 | `make test` | the tests: measurement code, the logic testbench on RTL and mapped netlist, and the netlist converter |
 
-`.ci/run` runs the tests, builds everything from source (`make all`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. One top-bench run takes 60 to 80 CPU-minutes (bounded at 130 by the configuration), so a CI run takes about as long with the three corners in parallel. Three make targets run outside CI: `make logic-qualify` runs the logic alone against its RTL at the three corners, `make crossings` runs the block benches at the corner crossings, and `make array-plot` draws `doc/riesine_array.png` from the built layout.
+`.ci/run` runs the tests, builds everything from source (`make all`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. One top-bench run takes 58 to 79 CPU-minutes (bounded at 130 by the configuration), so a CI run takes about 85 minutes with the three corners in parallel (82 minutes on 8 cores for commit d06830a). Three make targets run outside CI: `make logic-qualify` runs the logic alone against its RTL at the three corners, `make crossings` runs the block benches at the corner crossings, and `make array-plot` draws `doc/riesine_array.png` from the built layout.
 
 ## 3. Sign-off
 

@@ -490,3 +490,17 @@ Before the trim, the filter bench read 1.011 dB of peaking at fsel 3 at ss_passi
 | fast | 0 / 0.09 / 0.16 / 0.62 dB | 171.5 | 1774 | 17847 | 193.7 k |
 
 `buffer_stability` and `filter_stability` now hold at every crossing. The cutoffs still leave 25 % of their names at the two passives crossings (every setting) and the 200 Hz setting also at ss_cold and ff_hot_low, as in section 49, and stay listed in `signoff/pending`. The wake bench settles within 11 us and stays within 25 mV of 0.9 V at every crossing.
+
+## 57. Clean-clone CI run of commit d06830a
+
+`.ci/run` on a clean clone of commit d06830a (empty HOME, CI=true, 8 cores) passed in 82 minutes: 69 tests, the logic tests, the build from source, `signoff run signoff/riesine.toml` SIGNOFF OPEN with every transistor row met and only the model and flow rows open, and `signoff run signoff/riesine_array.toml` SIGNOFF PASS. The top bench:
+
+| Corner | freq_khz (fit / two crossings) | vpp_mv | lag_deg | wake_us | Other | Clocks differing | CPU s | Time points |
+|---|---|---|---|---|---|---|---|---|
+| tt | 39.062 / 39.0625 | 200.31 | 24.40 | 40.68 | 136.3 uW | 0 of 277 | 3497 | 37345 |
+| slow | 39.062 / 39.0624 | 200.79 | 22.93 | 40.55 | | 0 of 277 | 4036 | |
+| fast | 39.062 / 39.063 | 201.02 | 25.94 | 40.78 | 0.2736 / 0.2867 uA | 0 of 277 | 4707 | |
+
+With the falling-edge clock points the top run took less CPU time than the runs without them (60.5 at tt and 77.2 at slow, design notes 44 and R15), although the logic alone took about a quarter more; the runs shared the cores differently, and the cause was not looked into. The waveforms (`riesine_tools.plot_top` on the three folders) were looked at. At fast the output held 0.9 V through the 32 us of power-down, moved by about 10 mV between release and 39 us, and swung from 0.80 to 1.00 V from the walk's start at about 45 us, with the cosine toggling at about 51, 64 and 77 us; at the re-entry (88 us) it followed the `dac` down to about 0.84 V and returned to 0.9 V as the buffer output opened, and the logic rail fell to 0.4 V within about 8 us and 0.2 V by the end. The supply current spiked to about 500 uA at release, ran at 80 to 120 uA with clock ripple in operation and near zero in both power-down phases. tt and slow looked alike after their 2 us power-down, with a dip of the output to about 0.885 V and 0.88 V in the first microseconds after release.
+
+The offset row read +12.05 mV 3 sigma at 125 C (+11.04 at -40 C and +11.02 at 27 C), against +10.28, -11.59 and -9.97 mV on the schematic of section 50: the sample means moved up by about 1.5 to 2 mV. Between the two, the buffer's power-down inverter and the hold detector's tail copy changed geometry (section 55) and the fixed C2 plate its size (section 56), which does not enter a DC figure.
