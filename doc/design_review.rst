@@ -146,7 +146,8 @@ The table lists every finding with its covering run and its result so far.
        edges alone. At the crossing ff, 1.98 V, 125 C with passives high
        that clock lost one count toggle across a falling clock edge; with
        the falling-edge points the bench reads 0 at all six crossings
-       (20 us) and at fast over 457 clocks (design notes 53 and 56).
+       (20 us) and at tt, slow and fast over 457 clocks (design notes 53
+       and 56).
    * - R15
      - One top run takes more than 50 CPU-minutes, and exact logic costs
        about twice as much per simulated microsecond.
@@ -174,7 +175,8 @@ The table lists every finding with its covering run and its result so far.
      - Met. With the fixed C2 plate 5 % smaller (design notes 56):
        196.0 / 204.3 / 193.7 kHz, 18.94 / 21.00 / 17.85 kHz,
        1921 / 2142 / 1774 Hz and 210.0 / 230.5 / 171.5 Hz at tt / slow /
-       fast, peaking at most 0.62 dB (schematic, filter bench).
+       fast, peaking at most 0.62 dB (schematic, filter bench, clean-clone
+       CI run of commit d06830a).
    * - R17
      - The table said that the top bench reads both power-down entries, but
        it read only the re-entry.

@@ -13,7 +13,8 @@ or conducts far from its neighbours. ngspice stops at the first fatal model,
 so each offender is taken out and the run repeated until none is left.
 
 Prints one line per offending geometry and corner and exits 1 if there is
-any, 2 if a netlist holds no MOSFET or ngspice can't run.
+any, 2 if a netlist holds no MOSFET or a MOSFET line whose size can't be read,
+or ngspice can't run.
 """
 
 import argparse
@@ -25,20 +26,27 @@ import sys
 import tempfile
 
 DEVICE = re.compile(r"^x\S+\s.*?\s(sky130_fd_pr__[np]fet_\w+)\s+w=(\S+)\s+l=(\S+)", re.I)
+MOSFET = re.compile(r"^x\S+\s.*\ssky130_fd_pr__[np]fet_\w+", re.I)
 OFFENDER = re.compile(r"device instance m\.(x\d+)\.")
 LIBRARY = "{root}/sky130A/libs.tech/combined/sky130.lib.spice"
 RUNS_PER_CORNER = 20
 
 
 def geometries(paths):
-    """The (device, w, l) of every MOSFET instance in the netlists."""
+    """The (device, w, l) of every MOSFET instance in the netlists.
+
+    A MOSFET instance line whose w and l can't be read is an error, so that no
+    device escapes the check unseen.
+    """
     found = set()
     for path in paths:
         with open(path) as handle:
-            for line in handle:
+            for number, line in enumerate(handle, 1):
                 match = DEVICE.match(line.strip())
                 if match:
                     found.add((match[1].lower(), match[2], match[3]))
+                elif MOSFET.match(line.strip()):
+                    raise ValueError(f"{path}:{number}: MOSFET without w= and l= after its model")
     return sorted(found)
 
 
@@ -66,7 +74,8 @@ def offenders(process, temp, found, root, scratch):
         text = done.stdout + done.stderr
         match = OFFENDER.search(text)
         if match is None:
-            if "model_bins_done" not in text:
+            # ngspice still runs the echo after an aborted analysis
+            if "model_bins_done" not in text or re.search(r"fatal|aborted", text, re.I):
                 raise RuntimeError(f"ngspice did not finish at {process}, {temp} C")
             return bad
         index = int(match[1][1:])
@@ -86,7 +95,7 @@ def main(argv):
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     try:
         found = geometries(args.netlists)
-    except OSError as error:
+    except (OSError, ValueError) as error:
         print(f"model bins: {error}", file=sys.stderr)
         return 2
     if not found:

@@ -39,3 +39,11 @@ def test_netlist_without_mosfet_and_missing_file_fail(tmp_path):
     empty.write_text("* no device\nr1 a b 1k\n")
     assert check(str(empty)).returncode == 2
     assert check(str(tmp_path / "missing.spice")).returncode == 2
+
+
+def test_mosfet_line_without_size_fails(tmp_path):
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text("xm1 d g s b sky130_fd_pr__nfet_01v8 l=0.5 w=1\n")
+    done = check(str(garbled))
+    assert done.returncode == 2
+    assert "garbled.spice:1" in done.stderr

@@ -26,7 +26,7 @@ The table below gives the state of every row of the specification. The string an
 | wake_up | at most 60 us | 40.7 (tt), 40.6 (slow), 40.8 (fast) | extracted array, top, tt slow fast | met |
 | powerdown_current | at most 5 uA | 0.274 uA after the first entry, 0.287 uA after the re-entry (fast) | extracted array, top, fast | met |
 | active_power | at most 360 uW | 136.3 uW (tt) | extracted array, top, tt | met |
-| output_offset | 3 sigma within 15 mV | +11.04 / -9.95 mV at -40 C, +11.02 / -8.68 at 27 C, +12.05 / -7.88 at 125 C | schematic, offset, tt, 30 samples at each temperature | met |
+| output_offset | 3 sigma within 15 mV | +11.04 / -9.95 mV at -40 C, +11.02 / -8.68 at 27 C, +12.05 / -7.88 at 125 C | extracted array, offset, tt, 30 samples at each temperature | met |
 | tap_error | 3 sigma within 0.1 % of span | -0.0545 % (tt) | extracted array, taps, 30 samples | met |
 | buffer_stability | at least 45 deg | 59.7 (tt), 66.6 (slow), 51.4 (fast) | schematic, buffer_loop | met |
 | filter_stability | at most 1.0 dB | 0.27 (tt), 0.13 (slow), 0.62 (fast) | schematic, filter | met |
@@ -36,7 +36,7 @@ The table below gives the state of every row of the specification. The string an
 | logic_bench | 0 failures | 0 | logic (Icarus, RTL and mapped netlist, OpenSTA limits) | met |
 | flow_setup_slack, flow_hold_slack, flow_route | at least 0 ns, 0 violations | flow not built | flow | open |
 
-The drawn array passes DRC (KLayout and Magic), LVS and extraction and reads a tap error of -0.0545 % (3 sigma, 30 samples, extracted) in `signoff run signoff/riesine_array.toml`. The filter settings read 196.0 / 204.3 / 193.7 kHz, 18.94 / 21.00 / 17.85 kHz, 1.921 / 2.142 / 1.774 kHz and 210.0 / 230.5 / 171.5 Hz at tt / slow / fast (design notes 56). The frequency is read by a sine fit over the settled span (design notes 54); two crossings of the settled period read 39.0625, 39.0624 and 39.063 kHz in the same run. The top bench compares every select line and the slope with the RTL after each clock, and its post script fails the run if any clock differs; all three corners read 0 differing clocks of 277. One top run took 58.3, 67.3 and 78.4 CPU-minutes at tt, slow and fast, against the 40 that the top-bench budget asks for (pending, `top_runtime`). The buffer compensation fault is caught by `buffer_stability` (24.3 to 26.4 degrees) and the array's tap fault by LVS.
+The drawn array passes DRC (KLayout and Magic), LVS and extraction and reads a tap error of -0.0545 % (3 sigma, 30 samples, extracted) in `signoff run signoff/riesine_array.toml`. The filter settings read 196.0 / 204.3 / 193.7 kHz, 18.94 / 21.00 / 17.85 kHz, 1.921 / 2.142 / 1.774 kHz and 210.0 / 230.5 / 171.5 Hz at tt / slow / fast (schematic, filter bench of the same CI run; design notes 56). The frequency is read by a sine fit over the settled span (design notes 54); two crossings of the settled period read 39.0625, 39.0624 and 39.063 kHz in the same run. The top bench compares every select line and the slope with the RTL after each clock, and its post script fails the run if any clock differs; all three corners read 0 differing clocks of 277. One top run took 58.3, 67.3 and 78.4 CPU-minutes at tt, slow and fast, against the 40 that the top-bench budget asks for (pending, `top_runtime`). The buffer compensation fault is caught by `buffer_stability` (24.3 to 26.4 degrees) and the array's tap fault by LVS.
 
 ## 2. Set-up
 

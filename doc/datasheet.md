@@ -34,7 +34,7 @@ Each block is one subcircuit in `spice/`. The table below gives its main sizes a
 | riesine_logic | 14-bit divider, 33-tap ring and slope from `rtl/riesine_logic.sv`, 295 sky130_fd_sc_hd cells after buffering to the library's slew and load limits | logic, top |
 | riesine | 5 um pfet_01v8_hvt header and 9.1 pF of decoupling on the logic rail, release synchroniser, cosine clamp, wire load estimates outside the drawn array | top |
 
-The filter settings are given below. The 200 kHz setting has its own fast path because the 889 nS path cannot be both fast and well matched at its current. The capacitor banks nest, so the 200 kHz setting uses the fixed plates alone and each lower setting adds banks, with C1 twice C2 in every bank and the fixed C2 plate 5 % short of half the fixed C1 plates, which lowers the peaking of the 200 kHz setting. The cutoffs are from the filter testbench with each biquad driving the output buffer and the electrode load (`signoff sim signoff/riesine.toml filter --corner tt,slow,fast`, design notes 56).
+The filter settings are given below. The 200 kHz setting has its own fast path because the 889 nS path cannot be both fast and well matched at its current. The capacitor banks nest, so the 200 kHz setting uses the fixed plates alone and each lower setting adds banks, with C1 twice C2 in every bank and the fixed C2 plate 5 % short of half the fixed C1 plates, which lowers the peaking of the 200 kHz setting. The cutoffs are from the filter testbench with each biquad driving the output buffer and the electrode load (schematic, filter bench of the clean-clone CI run of commit d06830a; design notes 56).
 
 | fsel | Cutoff | Transconductance | C1, C2 | Cutoff at tt, slow, fast (filter) |
 |---|---|---|---|---|

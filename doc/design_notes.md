@@ -503,4 +503,4 @@ Before the trim, the filter bench read 1.011 dB of peaking at fsel 3 at ss_passi
 
 With the falling-edge clock points the top run took less CPU time than the runs without them (60.5 at tt and 77.2 at slow, design notes 44 and R15), although the logic alone took about a quarter more; the runs shared the cores differently, and the cause was not looked into. The waveforms (`riesine_tools.plot_top` on the three folders) were looked at. At fast the output held 0.9 V through the 32 us of power-down, moved by about 10 mV between release and 39 us, and swung from 0.80 to 1.00 V from the walk's start at about 45 us, with the cosine toggling at about 51, 64 and 77 us; at the re-entry (88 us) it followed the `dac` down to about 0.84 V and returned to 0.9 V as the buffer output opened, and the logic rail fell to 0.4 V within about 8 us and 0.2 V by the end. The supply current spiked to about 500 uA at release, ran at 80 to 120 uA with clock ripple in operation and near zero in both power-down phases. tt and slow looked alike after their 2 us power-down, with a dip of the output to about 0.885 V and 0.88 V in the first microseconds after release.
 
-The offset row read +12.05 mV 3 sigma at 125 C (+11.04 at -40 C and +11.02 at 27 C; sample means +0.55, +1.17 and +2.09 mV, sigma 3.3 to 3.5 mV), against -11.59, -9.97 and +10.28 mV in the offset runs of section 50. The changes of sections 55 and 56 do not cause the difference: two runs of the offset bench with the old hold-detector tail copy and with the old power-down inverter read the first 24 samples at -40 C equal to the CI run's within 1e-5 mV, and the clean-clone CI run of commit 4a19b2f, before those changes, read all 90 samples equal to this run's within 1e-3 mV. So the netlist or bench of the runs in section 50 differed from the merged schematic that CI runs; which difference moves the sample means by about 1.5 to 2 mV was not traced. The row holds with 2.95 mV to spare.
+The offset row read +12.05 mV 3 sigma at 125 C (+11.04 at -40 C and +11.02 at 27 C; the 30 readings of each sample's worst setting average +0.55, +1.17 and +2.09 mV with sigma 3.3 to 3.5 mV), against -11.59, -9.97 and +10.28 mV in the offset runs of section 50. The changes of sections 55 and 56 do not cause the difference: two runs of the offset bench with the old hold-detector tail copy and with the old power-down inverter read the first 24 samples at -40 C equal to the CI run's within 1e-5 mV, and the clean-clone CI run of commit 4a19b2f, before those changes, read all 90 samples equal to this run's within 1e-3 mV. Nor is the extracted array: the same bench with the schematic array (`signoff/riesine.toml` without the array's layout key, in a scratch copy) read +12.08 mV at 125 C, its six 3-sigma values from -11.35 to +12.08 mV. So the netlist or bench of the runs in section 50 differed from the merged schematic that CI runs; which difference moves the readings by about 1.5 to 2 mV was not traced. The row holds with 2.95 mV to spare.
