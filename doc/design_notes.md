@@ -464,7 +464,7 @@ The top bench's sine is not periodic to better than about a millivolt: in the cl
 
 The wake bench at the crossings (section 56) read 651.8 nA of power-down current at ss, 1.62 V, 125 C against 16 nA at ff and the same supply and temperature. An operating point of that deck with every device's current printed put 641 nA in `xpdp` of the buffer (pfet_01v8_hvt 0.42/0.5, gate at its source) and the same in the nfet it drives. The same device alone, at ss and 125 C with the gate at the source, read 0.66 uA with signoff's `ng_nomodcheck` and about 2 pA at 0.55/0.5 and 0.42/1; without `ng_nomodcheck`, ngspice refuses its ss model bin as fatal (negative Dsub, Pclm not positive). signoff skips the model checks, so the bin ran with those parameters. A sweep of every MOSFET geometry of `spice/` at tt, ss and ff and -40, 27 and 125 C with the checks on found one more, pfet_01v8 1/20 at ss (Pclm negative), the hold detector's tail copy in the OTA.
 
-`xpdp` is now 0.55/0.5 and the tail copy 0.9/18 (the same W/L). With them, the wake bench reads 10.7 nA at ss, 1.62 V, 125 C and 0.24 nA at ss, 1.62 V, -40 C (18.2 nA before, the slow figure of section 51 included). At the three corners of `benches/wake.toml`, with the C2 trim of section 56 as well, it reads -14.3, -20.4 and -9.2 mV of excursion, 4.35, 9.72 and 6.66 us to settle and 0.31, 0.24 and 16.2 nA at tt, slow and fast. `scripts/check_model_bins.py` runs the sweep on every netlist of `spice/` in `make test` and fails on any fatal model; `tests/cases/model_bins_bad.spice` holds the two old geometries and a clean one, and the test run at 27 C must name the two at ss and at no other process corner.
+`xpdp` is now 0.55/0.5 and the tail copy 0.9/18 (the same W/L). With them, the wake bench reads 10.7 nA at ss, 1.62 V, 125 C and 0.24 nA at ss, 1.62 V, -40 C (18.2 nA before, the slow figure of section 51 included). At the three corners of `benches/wake.toml`, with the C2 trim of section 56 as well, it reads -14.3, -20.4 and -9.2 mV of excursion, 4.35, 9.72 and 6.66 us to settle and 0.31, 0.24 and 16.2 nA at tt, slow and fast. `scripts/check_model_bins.py` runs the sweep on every netlist of `spice/` in `make test` and fails on any fatal model; `tests/cases/model_bins_bad.spice` holds the two old geometries and a clean one, and the test run at 27 C must name the two at ss and at no other process corner. ngspice runs the deck's closing `echo` even after an aborted analysis, so the script also fails a run whose log says fatal or aborted without naming a device, and a MOSFET line whose w and l it can't read. The hold detector's tail copy carries 16.0 nA at tt at 0.9/18 against 15.2 nA at 1/20 (operating point of the wake deck with pd low).
 
 ## 56. Block benches at the crossings on the final schematic
 
