@@ -13,13 +13,13 @@ LOGIC    := build/logic
 VENV     := build/venv
 TOP_RUN  := build/signoff/riesine.sim.top/spec/top/tt
 
-.PHONY: all venv test logic logic-test logic-limits array-check array-layout array-plot top clean-build logic-qualify crossings
+.PHONY: all venv test logic logic-test logic-limits array-check select-check array-layout array-plot top clean-build logic-qualify crossings model-compare
 
 # ------------------------------------------------------------------------------
 # Everything built from source
 # ------------------------------------------------------------------------------
 
-all: logic array-check array-layout
+all: logic array-check select-check array-layout
 
 clean-build:
 	rm -rf $(LOGIC) build/array build/signoff
@@ -47,7 +47,7 @@ test: venv
 # Main job: the whole circuit at 39.06 kHz, typical corner
 # ------------------------------------------------------------------------------
 
-top: venv logic
+top: venv logic array-layout
 	signoff sim signoff/riesine.toml top --corner tt
 	$(VENV)/bin/python -m riesine_tools.plot_top $(TOP_RUN) build/top_tt.png
 	@echo "top: waveforms plotted to build/top_tt.png"
@@ -63,6 +63,18 @@ array-check: build/array/riesine_array.spice
 build/array/riesine_array.spice: scripts/gen_array.py
 	@mkdir -p build/array
 	$(PYTHON) scripts/gen_array.py $@
+
+# ------------------------------------------------------------------------------
+# Select sequence of the analog path bench
+# ------------------------------------------------------------------------------
+# The committed include must equal what its generator writes from the RTL.
+
+select-check: build/select/select_sequence.spice
+	cmp $< benches/select_sequence.spice
+
+build/select/select_sequence.spice: scripts/gen_select_sequence.py rtl/riesine_logic.sv riesine_tools/ring_reference.sv
+	@mkdir -p build/select
+	$(PYTHON) scripts/gen_select_sequence.py $@
 
 # ------------------------------------------------------------------------------
 # String layout
@@ -144,3 +156,33 @@ crossings: logic
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) \
 	  --samples 0 -j 3 --out build/signoff/crossings > build/signoff/crossings.log 2>&1; \
 	  status=$$?; cat build/signoff/crossings.log; exit $$status
+
+# ------------------------------------------------------------------------------
+# Transistor SFDR against the model, outside CI
+# ------------------------------------------------------------------------------
+# One analog path run of 538 us at the typical corner, about 100 CPU-minutes.
+
+model-compare: array-layout build/select/select_sequence_long.spice
+	signoff sim benches/long_sfdr.toml long_sfdr --corner tt -j 1 --out build/signoff/long_sfdr
+
+build/select/select_sequence_long.spice: scripts/gen_select_sequence.py rtl/riesine_logic.sv riesine_tools/ring_reference.sv
+	@mkdir -p build/select
+	$(PYTHON) scripts/gen_select_sequence.py $@ 2700
+
+# ------------------------------------------------------------------------------
+# Recommended fsel for every div code, outside CI
+# ------------------------------------------------------------------------------
+# Three AC runs of under a CPU-minute each, one corner at a time.
+
+LAG_CORNERS := tt slow fast
+LAG_RUNS    := build/signoff/lag
+LAG_TABLE   := build/lag_table.md
+
+.PHONY: lag-table
+
+lag-table:
+	for corner in $(LAG_CORNERS); do \
+	  signoff sim benches/lag.toml lag --corner $$corner -j 1 --out $(LAG_RUNS).$$corner || exit 1; \
+	done
+	$(PYTHON) scripts/lag_table.py $(LAG_CORNERS:%=$(LAG_RUNS).%) --output $(LAG_TABLE)
+	@echo "lag-table: wrote $(LAG_TABLE)"

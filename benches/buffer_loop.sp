@@ -29,7 +29,7 @@ xota2   ib_ota2  ib_ota2  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 
 vcm     cm       0        0.9
 rsrc    cm       inp      10k
 
-xdut    vdd_buf 0 pd inp inn out ib_buf  riesine_buffer
+xdut    vdd_buf 0 pd inp inn out ib_buf vdd_buf riesine_buffer
 
 * The inductor closes the loop at DC only, and the capacitor carries the
 * injection, so the AC gain from inn to out is the open loop.
@@ -41,6 +41,11 @@ vinject inject   0        dc 0 ac 1
 rload   out      load     20k
 cload   out      load     100p
 vload   load     0        0.9
+
+* KLU solves this deck's matrices two to three times faster than Sparse 1.3
+* and reads the same figures (design notes 73); the deck runs no .noise,
+* which KLU breaks.
+.option klu
 
 .control
 set num_threads=1

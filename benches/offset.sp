@@ -104,10 +104,19 @@ xarray vdd 0 pd refh refl dac
 + seln22 seln23 seln24 seln25 seln26 seln27 seln28 seln29 seln30 seln31 seln32
 + riesine_array
 xbias   vdd 0 pd ibias ib_ota1 ib_ota2 ib_buf riesine_bias
-xbiquad vdd 0 pd fsel0 fsel1 ib_ota1 ib_ota2 dac filtered riesine_biquad
-xbuffer vdd 0 pd filtered sine sine ib_buf riesine_buffer
+xbiquad vdd 0 pd fsel0 fsel1 ib_ota1 ib_ota2 dac filtered ready riesine_biquad
+xbuffer vdd 0 pd filtered sine sine ib_buf ready riesine_buffer
 rload sine mid 20k
 cload sine mid 100p
+
+* KLU solves this deck's matrices two to three times faster than Sparse 1.3
+* and reads the same figures (design notes 73); the deck runs no .noise,
+* which KLU breaks.
+.option klu
+* Every operating point here falls through to gmin stepping, so the first
+* Newton attempt only costs time; skipping it reads the same figures
+* (design notes 73).
+.option noopiter
 
 .control
 set num_threads=1

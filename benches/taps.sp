@@ -96,6 +96,11 @@ xarray vdd 0 pd refh refl dac
 * input of the filter
 cdac dac 0 50f
 
+* KLU solves this deck's matrices two to three times faster than Sparse 1.3
+* and reads the same figures (design notes 73); the deck runs no .noise,
+* which KLU breaks.
+.option klu
+
 .control
 set num_threads=1
 let taps = 33

@@ -4,6 +4,7 @@ riesine top bench
 * ==============================================================================
 
 .include ../spice/riesine.spice
+.include ../spice/riesine_setting.spice
 .include ../spice/riesine_biquad.spice
 .include ../spice/riesine_ota.spice
 .include ../spice/riesine_array.spice
@@ -20,13 +21,16 @@ riesine top bench
 * next two downward midline crossings (about 27 and 53 us after release), so
 * operation stops 56 us after release. The power-down current is a row at the
 * fast corner alone (identified here by its 1.98 V supply), so only that run
-* holds pd for 32 us before release and enters power-down again from
-* operation for 32 us, and reads the supply over the last 2 us of each.
+* holds pd for 8 us before release and enters power-down again from
+* operation for 12 us. The row reads the supply over the last 2 us of each;
+* a window 4 us earlier is printed beside it to show the current settled.
+* Each microsecond of power-down with the clock running costs about 25 CPU
+* seconds, so the phases are no longer than that shows (design notes 73).
 .param fast_run  = {vdd > 1.9 ? 1 : 0}
-.param t_pd      = {fast_run ? 32u : 2u}
+.param t_pd      = {fast_run ? 8u : 2u}
 .param t_active  = 56u
 .param t_reentry = {t_pd + t_active}
-.param t_stop    = {fast_run ? t_reentry + 32u : t_reentry}
+.param t_stop    = {fast_run ? t_reentry + 12u : t_reentry}
 .param t_edge    = 1n
 .csparam supply   = {vdd}
 .csparam fast_run = {fast_run}
@@ -98,10 +102,20 @@ if fast_run > 0
   meas tran ipd_first avg i(vdd) from=$&t_from to=$&t_pd
   let t_from = t_stop - 2u
   meas tran ipd_reentry avg i(vdd) from=$&t_from to=$&t_stop
+  let t_from = t_pd - 6u
+  let t_to   = t_pd - 4u
+  meas tran ipd_first_early avg i(vdd) from=$&t_from to=$&t_to
+  let t_from = t_stop - 6u
+  let t_to   = t_stop - 4u
+  meas tran ipd_reentry_early avg i(vdd) from=$&t_from to=$&t_to
   let ipd_first_ua   = -1e6 * ipd_first
   let ipd_reentry_ua = -1e6 * ipd_reentry
+  let ipd_first_early_ua   = -1e6 * ipd_first_early
+  let ipd_reentry_early_ua = -1e6 * ipd_reentry_early
   echo "ipd_first_ua = $&ipd_first_ua"
   echo "ipd_reentry_ua = $&ipd_reentry_ua"
+  echo "ipd_first_early_ua = $&ipd_first_early_ua"
+  echo "ipd_reentry_early_ua = $&ipd_reentry_early_ua"
   echo "$&ipd_first_ua $&ipd_reentry_ua" > top_supply.txt
 end
 

@@ -1,14 +1,16 @@
 riesine wake bench of the analog path
 * ==============================================================================
-* wake.sp  Analog path from power-down to a settled output, tap 16 held
+* wake.sp  Analog path from power-down to a settled output
 * ==============================================================================
-* Run outside signoff/riesine.toml (one corner takes a few CPU-minutes):
-*   signoff sim benches/wake.toml wake --corner CORNER -j 1 --out DIR
-* Prints the largest excursion of sine from 0.9 V after release
-* (wake_excursion_mv, signed), the last time after release that sine is more
-* than 5 mV from 0.9 V (wake_settle_us) and the supply current of the analog
-* path over the last 2 us of power-down (pd_current_na), and the offset of sine
-* from 0.9 V at the end of the run (end_offset_mv).
+* Prints the largest excursion of sine after release from the held tap's
+* level, dac at the end of the run (wake_excursion_mv, signed), the time from
+* release after which sine stays within 1 mV of its value at the end of the
+* run (wake_settle_us), the drift of sine over the last fifth of the run
+* (end_drift_mv), the time from release to the opening of the later start
+* hold (hold_release_us), the supply current of the analog path over the
+* last 2 us of power-down (pd_current_na) and the offset of sine from dac at
+* the end (end_offset_mv). Tap 16 is held, and the cutoff setting comes from
+* the parameter fsel.
 
 .include ../spice/riesine_array.spice
 .include ../spice/riesine_biquad.spice
@@ -20,13 +22,19 @@ riesine wake bench of the analog path
 * Sequence
 * ------------------------------------------------------------------------------
 * The run starts from the power-down operating point, holds pd for 30 us and
-* then runs 40 us after release.
+* then runs six or more periods of the setting's own cutoff, except fsel 0,
+* whose run is cut to 6 ms (1.2 periods) for its CPU time.
+.param setting  = {fsel}
 .param t_pd     = 30u
-.param t_active = 40u
+.param t_active = {setting > 2.5 ? 40u : setting > 1.5 ? 300u : setting > 0.5 ? 3m : 6m}
 .param t_stop   = {t_pd + t_active}
+.param t_max    = {t_active / 2000}
 .param t_edge   = 1n
+.param fsel0_v  = {setting - 2 * floor(setting / 2) > 0.5 ? vdd : 0}
+.param fsel1_v  = {setting > 1.5 ? vdd : 0}
 .csparam t_pd   = {t_pd}
 .csparam t_stop = {t_stop}
+.csparam t_max  = {t_max}
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -46,12 +54,16 @@ vmid   mid      0 0.9
 * ------------------------------------------------------------------------------
 * Power-down, cutoff select and tap selects through kit cells
 * ------------------------------------------------------------------------------
-vpd    pd_src 0 pwl(0 {vdd} {t_pd} {vdd} {t_pd + t_edge} 0)
+* The corners before release keep time points in the window that the
+* power-down current is read over.
+vpd    pd_src 0 pwl(0 {vdd} {t_pd - 2u} {vdd} {t_pd - 1u} {vdd} {t_pd} {vdd} {t_pd + t_edge} 0)
 vlow   low    0 0
 vhigh  high   0 {vdd}
+vfs0   fs0    0 {fsel0_v}
+vfs1   fs1    0 {fsel1_v}
 xpdbuf pd_src 0 0 vbench vbench pd    sky130_fd_sc_hd__buf_2
-xfsel0 high   0 0 vbench vbench fsel0 sky130_fd_sc_hd__buf_1
-xfsel1 high   0 0 vbench vbench fsel1 sky130_fd_sc_hd__buf_1
+xfsel0 fs0    0 0 vbench vbench fsel0 sky130_fd_sc_hd__buf_1
+xfsel1 fs1    0 0 vbench vbench fsel1 sky130_fd_sc_hd__buf_1
 
 * tap 16 (the midpoint) selected, every other tap open
 xsel0  low  0 0 vbench vbench sel0   sky130_fd_sc_hd__buf_1
@@ -133,15 +145,23 @@ xarray vdd 0 pd refh refl dac
 + seln22 seln23 seln24 seln25 seln26 seln27 seln28 seln29 seln30 seln31 seln32
 + riesine_array
 xbias   vdd 0 pd ibias ib_ota1 ib_ota2 ib_buf riesine_bias
-xbiquad vdd 0 pd fsel0 fsel1 ib_ota1 ib_ota2 dac filtered riesine_biquad
-xbuffer vdd 0 pd filtered sine sine ib_buf riesine_buffer
+xbiquad vdd 0 pd fsel0 fsel1 ib_ota1 ib_ota2 dac filtered ready riesine_biquad
+xbuffer vdd 0 pd filtered sine sine ib_buf ready riesine_buffer
 rload sine mid 20k
 cload sine mid 100p
 
+* KLU solves this deck's matrices two to three times faster than Sparse 1.3
+* (design notes 73); the deck runs no .noise, which KLU breaks. The excursion
+* is read from the time points, and at the fast corner it is a short spike
+* of 20 to 22 mV that the default truncation-error tolerance (trtol 7)
+* stepped over at fsel 0 and 1 and read 0.5 mV low at fsel 3; trtol 1
+* reads it within 0.2 mV of runs with steps of 5 ns or less (design notes 74).
+.option klu trtol=1
+
 .control
 set num_threads=1
-save v(sine) v(pd) v(dac) v(filtered) v(xbiquad.c1) i(vdd)
-tran 10n $&t_stop 0 20n
+save v(sine) v(pd) v(dac) i(vdd) v(xbiquad.xota1.hold) v(xbiquad.xota2.hold)
+tran 10n $&t_stop 0 $&t_max
 
 * supply current of the analog path over the last 2 us of power-down
 let t_from = t_pd - 2u
@@ -149,9 +169,21 @@ meas tran ipd avg i(vdd) from=$&t_from to=$&t_pd
 let pd_current_na = -1e9 * ipd
 echo "pd_current_na = $&pd_current_na"
 
-* excursion and settling after release, from the time points themselves
+* start hold, as the OTAs' own inverters see it
+meas tran hold1 when v(xbiquad.xota1.hold)=0.6 fall=1 td=$&t_pd
+meas tran hold2 when v(xbiquad.xota2.hold)=0.6 fall=1 td=$&t_pd
+let hold_last = hold1
+if hold2 > hold1
+  let hold_last = hold2
+end
+let hold_release_us = 1e6 * (hold_last - t_pd)
+echo "hold_release_us = $&hold_release_us"
+
+* excursion from the held tap and settling, from the time points themselves
+let last = length(time) - 1
+let level = v(dac)[last]
 let after = time gt t_pd
-let dev = (v(sine) - 0.9) * after
+let dev = (v(sine) - level) * after
 let dmax = vecmax(dev)
 let dmin = vecmin(dev)
 if abs(dmax) > abs(dmin)
@@ -160,11 +192,17 @@ else
   let wake_excursion_mv = 1e3 * dmin
 end
 echo "wake_excursion_mv = $&wake_excursion_mv"
-let outside = abs(dev) gt 5m
+let final = v(sine)[last]
+let outside = (abs(v(sine) - final) gt 1m) * after
 let wake_settle_us = 1e6 * vecmax(time * outside - t_pd * outside)
 echo "wake_settle_us = $&wake_settle_us"
-let last = length(time) - 1
-let end_offset_mv = 1e3 * (v(sine)[last] - 0.9)
+
+* drift over the last fifth, which bounds the error of the final value
+let tail = time ge (t_stop - (t_stop - t_pd) / 5)
+let tail_dev = (v(sine) - final) * tail
+let end_drift_mv = 1e3 * vecmax(abs(tail_dev))
+echo "end_drift_mv = $&end_drift_mv"
+let end_offset_mv = 1e3 * (final - level)
 echo "end_offset_mv = $&end_offset_mv"
 .endc
 

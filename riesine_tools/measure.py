@@ -166,6 +166,21 @@ def peak_to_peak(time, sine, edges):
     return float(np.mean(spans))
 
 
+def mean_over(time, signal, begin, end):
+    """Time-weighted mean of signal over [begin, end], interpolated at both ends."""
+    time, signal = _check(time, signal)
+    if not (time[0] <= begin < end <= time[-1]):
+        raise MeasureError("the span is empty or lies outside the waveform")
+    inside = (time > begin) & (time < end)
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError("the span holds too few samples")
+    points = np.concatenate(([begin], time[inside], [end]))
+    values = np.concatenate(([np.interp(begin, time, signal)], signal[inside],
+                             [np.interp(end, time, signal)]))
+    area = np.sum(np.diff(points) * (values[:-1] + values[1:])) / 2
+    return float(area / (end - begin))
+
+
 def fundamental_phase(time, sine, begin, end):
     """Phase of the fundamental over one or more whole periods [begin, end).
 

@@ -5,10 +5,11 @@
 
 Reads top_wave.txt, and top_supply.txt where the run read the power-down
 current, which benches/top.sp writes in the run folder (default: $SIGNOFF_DIR,
-else the current folder), and prints freq_khz (from a sine fit over the
-settled span), crossing_freq_khz (from the settled period's two crossings),
-vpp_mv, lag_deg, wake_us, token_errors and ipd_ua. It exits 1 when any
-clock differs from the RTL.
+else the current folder), and prints token_errors, clocks, freq_khz (from a
+sine fit over the settled span), crossing_freq_khz (from the settled period's
+two crossings), vpp_mv, lag_deg, wake_us, midline_v (the mean over the settled
+period) and ipd_ua. Differing clocks are printed, not refused, because the
+token_errors row judges them. It exits 1 only when a figure cannot be read.
 """
 
 import os
@@ -63,7 +64,7 @@ def figures(waves):
         "vpp_mv": vpp * 1e3,
         "lag_deg": measure.lag_degrees(time, sine, cosine, vdd, edges),
         "wake_us": measure.wake_up(time, sine, release, stop, vpp, level, 1 / freq) * 1e6,
-        "midline_v": level,
+        "midline_v": measure.mean_over(time, sine, edges[0], edges[-1]),
     }
 
 
@@ -76,32 +77,35 @@ def token_figures(waves, scratch):
     return {"token_errors": errors, "clocks": edges.size}, listed[:LISTED]
 
 
+def show(results):
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv):
     if len(argv) > 2:
         sys.stderr.write(__doc__)
         return 2
     folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ".")
     supply = os.path.join(folder, "top_supply.txt")
+
+    # Token figures are printed before the analog ones, so that a run whose
+    # sine cannot be measured still shows the clocks that went wrong.
     try:
         waves = token.read_waveforms(os.path.join(folder, "top_wave.txt"), COLUMNS)
         with tempfile.TemporaryDirectory(dir=folder, prefix="reference_") as scratch:
             results, listed = token_figures(waves, scratch)
-        results.update(figures(waves))
+        show(results)
+        for line in listed:
+            print(f"token: {line}")
+
+        results = figures(waves)
         if os.path.exists(supply):
             results["ipd_ua"] = measure.largest(read_supply(supply))
     except (OSError, measure.MeasureError) as error:
         sys.stderr.write(f"top_post: {error}\n")
         return 1
-    for name, value in results.items():
-        print(f"{name} = {value:.6g}")
-    for line in listed:
-        print(f"token: {line}")
-
-    # A lost flip-flop state voids the run's figures, because signoff's goals
-    # bound only the figures of specification rows.
-    if results["token_errors"] > 0:
-        sys.stderr.write(f"top_post: {results['token_errors']} clocks differ from the RTL\n")
-        return 1
+    show(results)
     return 0
 
 

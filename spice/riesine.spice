@@ -53,11 +53,12 @@ xarray vdd vss pd refh refl dac
 + riesine_array
 
 * ------------------------------------------------------------------------------
-* Bias, filter and buffer
+* Cutoff setting, bias, filter and buffer
 * ------------------------------------------------------------------------------
 xbias   vdd vss pd ibias ib_ota1 ib_ota2 ib_buf riesine_bias
-xbiquad vdd vss pd fsel0 fsel1 ib_ota1 ib_ota2 dac filtered riesine_biquad
-xbuffer vdd vss pd filtered sine sine ib_buf riesine_buffer
+xsetting vdd vss pd fsel0 fsel1 held0 held1 riesine_setting
+xbiquad vdd vss pd held0 held1 ib_ota1 ib_ota2 dac filtered ready riesine_biquad
+xbuffer vdd vss pd filtered sine sine ib_buf ready riesine_buffer
 
 * ------------------------------------------------------------------------------
 * Wire loads

@@ -2,7 +2,7 @@
 * riesine_biquad.spice  Two-OTA gm-C Butterworth lowpass with switched banks
 * ==============================================================================
 
-.subckt riesine_biquad vdd vss pd fsel0 fsel1 ib1 ib2 in out
+.subckt riesine_biquad vdd vss pd fsel0 fsel1 ib1 ib2 in out ready
 
 * ------------------------------------------------------------------------------
 * Setting decode
@@ -60,8 +60,8 @@ xe4n   mid   midb  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0
 * ------------------------------------------------------------------------------
 * Transconductors
 * ------------------------------------------------------------------------------
-xota1  vdd vss pd pdb ib1 in out c1  s889 s889b s89 s89b s8 s8b riesine_ota
-xota2  vdd vss pd pdb ib2 c1 out out s889 s889b s89 s89b s8 s8b riesine_ota
+xota1  vdd vss pd pdb ib1 in out c1  s889 s889b s89 s89b s8 s8b ready1 riesine_ota
+xota2  vdd vss pd pdb ib2 c1 out out s889 s889b s89 s89b s8 s8b ready  riesine_ota
 
 * ------------------------------------------------------------------------------
 * Capacitor banks

@@ -2,7 +2,7 @@
 * riesine_buffer.spice  Two-stage Miller follower for the electrode load
 * ==============================================================================
 
-.subckt riesine_buffer vdd vss pd inp inn out ib
+.subckt riesine_buffer vdd vss pd inp inn out ib ready
 
 * ------------------------------------------------------------------------------
 * Power-down inverter
@@ -58,13 +58,16 @@ xoffnb  nbias  pd     vss   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5  ad=0.
 * ------------------------------------------------------------------------------
 * Start
 * ------------------------------------------------------------------------------
-* Until run, about 3 us after release, the output stage is off and first is
-* tied to mirror, so at run both output devices and the loop start on one
-* edge with first at its working level. Started with the bias, the sink came
-* on while first was still slewing down from vdd and pulled the output 100 to
-* 150 mV low.
+* Until run, about 3 us after the filter's start hold opens (ready), the
+* output stage is off and first is tied to mirror, so at run both output
+* devices and the loop start on one edge with first at its working level.
+* Started with the bias, the sink came on while first was still slewing down
+* from vdd and pulled the output 100 to 150 mV low. Started before ready, the
+* output followed the filter while dac and the banks were still charging from
+* refl, 14 to 26 mV low. Until run the electrode rests on its own 0.9 V bias.
 xlatep  late   pdb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.12  as=0.12  pd=1.42   ps=1.42   $ precharge in power-down, minimum
-xlaten  late   nbias  vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.12  as=0.12  pd=1.42   ps=1.42   $ about 0.1 uA from the bias
+xlaten  late   nbias  lates vss  sky130_fd_pr__nfet_01v8     w=0.42 l=4    ad=0.12  as=0.12  pd=1.42   ps=1.42   $ about 0.1 uA from the bias
+xlatew  lates  ready  vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12  as=0.12  pd=1.42   ps=1.42   $ switch only
 xlatec  late   vss               sky130_fd_pr__cap_mim_m3_1  w=10   l=10   $ about 0.2 pF
 xrun1p  late1  late   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1    ad=0.12  as=0.12  pd=1.42   ps=1.42   $ logic, minimum
 xrun1n  late1  late   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=0.12  as=0.12  pd=1.42   ps=1.42

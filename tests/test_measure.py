@@ -139,6 +139,42 @@ def test_peak_to_peak_is_twice_the_amplitude():
 
 
 # ------------------------------------------------------------------------------
+# Midline
+# ------------------------------------------------------------------------------
+
+def test_mean_over_whole_periods_skips_the_wait():
+    # 20 us held at 0.95 V, then a sine centred at 0.915 V on an uneven time base
+    time = np.unique(np.concatenate((np.arange(0, 20e-6, 50e-9),
+                                     np.arange(20e-6, 20e-6 + 3 * PERIOD, 7e-9))))
+    sine = np.where(time < 20e-6, 0.95,
+                    0.915 + 0.1 * np.sin(2 * math.pi * FREQ * (time - 20e-6) + 0.4))
+    edges, _ = measure.last_periods(time, sine, 20e-6, time[-1], 2, direction=-1)
+    assert measure.mean_over(time, sine, edges[0], edges[-1]) == pytest.approx(0.915, abs=0.1e-3)
+    assert measure.mean_over(time, sine, 0, time[-1]) > 0.92
+
+
+def test_mean_over_a_ramp_and_its_reverse():
+    time = np.linspace(0, 1e-6, 101)
+    ramp = 0.8 + 0.2 * time / 1e-6
+    assert measure.mean_over(time, ramp, 0.25e-6, 0.75e-6) == pytest.approx(0.9, abs=1e-9)
+    assert measure.mean_over(time, ramp[::-1], 0, 0.5e-6) == pytest.approx(0.95, abs=1e-9)
+    assert measure.mean_over(time, ramp, 0, 0.5e-6) == pytest.approx(0.85, abs=1e-9)
+
+
+def test_mean_over_refuses_bad_spans_and_garbled_signals():
+    time = np.linspace(0, 1e-6, 101)
+    ramp = 0.8 + 0.2 * time / 1e-6
+    for begin, end in ((0.5e-6, 0.5e-6), (0.6e-6, 0.4e-6), (-1e-9, 0.5e-6), (0.5e-6, 2e-6),
+                       (0.5e-6, 0.52e-6)):
+        with pytest.raises(measure.MeasureError):
+            measure.mean_over(time, ramp, begin, end)
+    garbled = ramp.copy()
+    garbled[40] = float("nan")
+    with pytest.raises(measure.MeasureError):
+        measure.mean_over(time, garbled, 0, 1e-6)
+
+
+# ------------------------------------------------------------------------------
 # Lag
 # ------------------------------------------------------------------------------
 
@@ -237,12 +273,12 @@ def ring_rows(folder, clocks):
     return token.reference(str(folder), clocks)
 
 
-def write_run(folder, rows, lag=20.0, supply="2.5\n", walk_start=0.0, stop=128e-6):
+def write_run(folder, rows, lag=20.0, supply="2.5\n", walk_start=0.0, stop=128e-6, midline=0.9):
     time = np.arange(0, stop, 10e-9)
     after = np.clip(time - RELEASE - walk_start, 0, None)
     phase = 2 * math.pi * FREQ * after
     active = (time > RELEASE) & (time < REENTRY)
-    sine = np.where(active, 0.9 + 0.1 * np.sin(phase - math.radians(lag)), 0.9)
+    sine = np.where(active, midline + 0.1 * np.sin(phase - math.radians(lag)), 0.9)
     cosine = np.where(active & (np.cos(phase) > 0), VDD, 0.0)
     pd = np.where(active, 0.0, VDD)
 
@@ -333,14 +369,52 @@ def test_post_script_without_power_down_reading(tmp_path, capsys, rows):
 
 
 def test_post_script_counts_token_errors(tmp_path, capsys, rows):
+    # differing clocks are a figure for the token_errors row, not a failed run
     wrong = {name: values.copy() for name, values in rows.items()}
     wrong["sel3"][200] = 1
     wrong["slope"][300] = 1 - wrong["slope"][300]
     write_run(tmp_path, wrong)
-    assert top_post.main(["top_post", str(tmp_path)]) == 1
+    assert top_post.main(["top_post", str(tmp_path)]) == 0
     output = capsys.readouterr().out
-    assert int(printed_figures(output)["token_errors"]) == 2
+    printed = printed_figures(output)
+    assert int(printed["token_errors"]) == 2
     assert "token: clock 201 " in output
+    assert "token: clock 301 " in output
+    for name in ("clocks", "freq_khz", "crossing_freq_khz", "vpp_mv", "lag_deg", "wake_us",
+                 "midline_v", "ipd_ua"):
+        assert name in printed
+    assert float(printed["vpp_mv"]) == pytest.approx(200, rel=2e-3)
+
+
+def test_post_script_prints_token_errors_when_the_sine_is_flat(tmp_path, capsys, rows):
+    wrong = {name: values.copy() for name, values in rows.items()}
+    wrong["sel3"][200] = 1
+    write_run(tmp_path, wrong)
+    text = (tmp_path / "top_wave.txt").read_text().splitlines()
+    column = text[0].split().index("v(sine)")
+    flat = [text[0]]
+    for line in text[1:]:
+        fields = line.split()
+        fields[column] = "9.0e-01"
+        flat.append(" ".join(fields))
+    (tmp_path / "top_wave.txt").write_text("\n".join(flat) + "\n")
+    assert top_post.main(["top_post", str(tmp_path)]) == 1
+    printed = printed_figures(capsys.readouterr().out)
+    assert int(printed["token_errors"]) == 1
+    assert "vpp_mv" not in printed
+
+
+def test_post_script_midline_over_the_settled_period(tmp_path, capsys, rows):
+    # a 13.4 us wait 50 mV below the midline and 1.6 periods of sine leave the
+    # mean from release to the end of the run 1.4 mV high
+    write_run(tmp_path, rows, lag=30.0, walk_start=13.4e-6, stop=RELEASE + 55e-6, midline=0.912)
+    assert top_post.main(["top_post", str(tmp_path)]) == 0
+    printed = printed_figures(capsys.readouterr().out)
+    assert float(printed["midline_v"]) == pytest.approx(0.912, abs=0.3e-3)
+    write_run(tmp_path, rows, lag=30.0, walk_start=13.4e-6, stop=RELEASE + 55e-6, midline=0.888)
+    assert top_post.main(["top_post", str(tmp_path)]) == 0
+    printed = printed_figures(capsys.readouterr().out)
+    assert float(printed["midline_v"]) == pytest.approx(0.888, abs=0.3e-3)
 
 
 def test_post_script_fails_without_select_line(tmp_path, rows):

@@ -10,11 +10,17 @@ import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, ROOT)
+
+from riesine_tools.netlist import subckt_lines  # noqa: E402
+
 BUILD = os.path.join(ROOT, "build", "logic")
 SIM = os.path.join(BUILD, "sim")
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd")
 BENCH = os.path.join(ROOT, "tests", "logic", "riesine_logic_tb.sv")
 RTL = os.path.join(ROOT, "rtl", "riesine_logic.sv")
+MODEL_BENCH = os.path.join(ROOT, "tests", "logic", "riesine_model_tb.sv")
+MODEL = os.path.join(ROOT, "rtl", "riesine_model.sv")
 NETLIST = os.path.join(BUILD, "riesine_logic.v")
 SYNTHESISED = os.path.join(BUILD, "riesine_logic_synth.v")
 LIMITS = os.path.join(ROOT, "scripts", "check_logic_limits.tcl")
@@ -112,26 +118,6 @@ def check_limits(tally):
         tally.fail("limits: garbled netlist gave a result")
 
 
-def subckt_lines(path, name):
-    """Instance lines of one subcircuit, joined and lower-cased, sorted."""
-    lines = []
-    inside = False
-    with open(path, encoding="utf-8") as handle:
-        text = handle.read().replace("\n+", " ")
-    for line in text.splitlines():
-        words = line.lower().split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
-            inside = True
-            lines.append(" ".join(words))
-        elif inside and words[0] == ".ends":
-            return sorted(lines)
-        elif inside:
-            lines.append(" ".join(words))
-    return None
-
-
 def check_simulated_netlist(tally):
     """The netlist that signoff simulates holds the same logic as the one tested here."""
     path = os.environ.get("SIGNOFF_NETLIST")
@@ -153,7 +139,13 @@ def check_simulated_netlist(tally):
         print(f"netlist: PASS the simulated riesine_logic equals the tested one ({len(tested) - 1} cells)")
 
 
-def main():
+def main(argv):
+    # Under signoff the count of failures is the figure, so a run that reached
+    # its count exits 0 and the row judges it. make logic-test exits 1 on any.
+    if argv[1:] not in ([], ["--figure"]):
+        sys.stderr.write("usage: run_logic_tests.py [--figure]\n")
+        return 2
+    figure = argv[1:] == ["--figure"]
     tally = Tally()
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
 
@@ -166,6 +158,7 @@ def main():
             tally.fail("make logic failed, see build/logic/sim/make_logic.log")
 
         simulate(tally, "rtl", [BENCH, RTL], [])
+        simulate(tally, "model", [MODEL_BENCH, MODEL, RTL], [])
         if built.returncode == 0:
             kit = os.path.join(KIT, "verilog")
             simulate(tally, "gate",
@@ -184,8 +177,8 @@ def main():
 
     print(f"failures = {tally.failed}")
     print(f"{tally.passed} passed, {tally.failed} failed")
-    return 0 if tally.failed == 0 else 1
+    return 0 if figure or tally.failed == 0 else 1
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
