@@ -38,7 +38,8 @@ The table lists every finding with its covering run and its result so far.
        by 15 to 30 % over the common mode and limits SFDR through HD2.
      - fatal
      - The triode gate follows the pair's common source through a replica.
-     - ``filter`` (gm_cm_pct at every corner)
+     - ``filter`` (gm_cm_pct at every corner); the model's gm table against
+       common mode (``model_blocks.sp``)
      - gm_cm_pct 0.30 (tt), 0.13 (slow), 0.89 (fast).
    * - R3
      - The reset taken from ``pd`` ends before the switched rail has risen, so
@@ -103,8 +104,10 @@ The table lists every finding with its covering run and its result so far.
        code-dependent delay and HD3.
      - serious
      - ``dac`` carries at most 0.25 pF.
-     - not built yet (model SFDR)
-     - Not built yet (model).
+     - ``model_sfdr``, whose model takes each tap's resistance and the
+       node capacitance of ``dac``; ``make model-compare`` outside CI
+     - 0.107 pF and 8.1 ns at tap 16 at tt; HD3 -66 dBc in the model
+       (design notes 66).
    * - R12
      - With fsel = 3 the floating plate of an off 9 pF bank follows the
        signal below ground, and the rectified leakage of its switch appears
@@ -182,7 +185,8 @@ The table lists every finding with its covering run and its result so far.
        it read only the re-entry.
      - serious
      - The top bench at the fast corner reads the first entry from a dead
-       rail after 32 us and the re-entry from operation after 32 us, and
+       rail after 8 us and the re-entry from operation after 12 us (32 us
+       each before design notes 73), and
        ``ipd_ua`` is the larger.
      - ``top`` at fast (ipd_ua)
      - 0.274 uA after the first entry and 0.287 uA after the re-entry at
@@ -205,7 +209,7 @@ The table lists every finding with its covering run and its result so far.
        starts at vss, and the buffer's output stage starts late (design
        notes, section 38). A larger buffer input pair and cascoded 889 nS
        dividers restore the offset margin that the start circuits cost.
-     - ``top`` at fast with 32 us of power-down before release, ``offset``
+     - ``top`` at fast with power-down before release, ``offset``
        at 125 C, ``benches/wake.sp`` outside CI
      - The top bench at fast with the repair (earlier banks, schematic
        array) read 198.98 mV, 39.062 kHz, 19.4 deg, 40.3 us and 0.271 /
@@ -227,10 +231,10 @@ The table lists every finding with its covering run and its result so far.
      - An agreement bench that reran the whole circuit would cost three more
        top runs.
      - serious
-     - The agreement bench will drive the analog path's select lines through
+     - The agreement bench drives the analog path's select lines through
        kit cells in the RTL's sequence.
-     - ``agreement`` (not built)
-     - Not built yet.
+     - ``agreement``
+     - -0.07 % at tt in a single run (design notes 66).
    * - R22
      - A setting exact on an ideal rail can fail behind the header, where the
        decoupling dips at each edge.
@@ -246,7 +250,54 @@ The table lists every finding with its covering run and its result so far.
      - A count error in the wait, or a second token, moves no locked figure.
      - serious
      - ``token_errors`` counts every clock at which any select line or the
-       slope differs from the RTL. signoff's goals bound only the figures of
-       specification rows, so the post script fails the run unless it is 0.
-     - ``top`` (token_errors)
+       slope differs from the RTL, and a row of the project's own in
+       ``signoff/riesine.toml`` holds it at 0 at every corner.
+     - ``top`` (row ``token_errors``)
      - 0 at tt, slow and fast.
+   * - R24
+     - Release from power-down at fsel 0, 1 or 2. Each path's flip is parked
+       at a rail and the start hold waits only for the fast path's, so the
+       output falls 117 mV at fsel 2 and 207 mV at fsel 1, and fsel 0
+       collapses.
+     - serious
+     - The hold also waits for the selected slow path's flip, the 889 nS
+       output switches wait for the hold, and the buffer starts only after
+       the output OTA's hold opens (design notes 59). At fsel 0 the 8.9 nS
+       flip's diode node has 1 pF, its follower's sink mirrors from ``nr``,
+       and the hold waits for a copy of the flip past its overshoot
+       (design notes 65).
+     - ``wake`` at every fsel and corner (rows ``wake_excursion``,
+       ``wake_drift``, ``wake_settle_*``)
+     - Every fsel within 25 mV (worst +22.2 mV, fsel 3, fast, a short
+       spike that the bench resolves since design notes 74) and settled
+       within four periods of its cutoff at tt, slow and fast; fsel 0
+       settled 1615, 2165 and 2056 us after release with at most 0.215 mV
+       of end drift (extracted array, the README's CI run).
+   * - R25
+     - fsel stepped from 2 to 3 while running pulls the output 245 mV low.
+     - serious
+     - fsel is latched on the always-on supply while ``pd`` is high, so a
+       change during operation waits for the next power-down.
+     - ``fsel_change`` (rows ``fsel_held``, ``fsel_change``)
+     - See the README's CI run.
+   * - R26
+     - The top bench's settled period shares half its span with the only
+       candidate first period, and drift after 56 us is invisible.
+     - serious
+     - The analog path under the RTL's select sequence runs three periods
+       past the reference period and compares the two amplitudes.
+     - ``analog_path`` (row ``reference_settled``)
+     - +0.0005, +0.0007 and +0.0001 % at tt, slow and fast before the
+       changes of R24 and R25 (design notes 58).
+   * - R27
+     - A top run holds 3 GB and a filter run 4.2 GB, and eight jobs ran the
+       machine out of memory.
+     - serious
+     - ``.ci/run`` gives ``signoff run`` one job for each 3.5 GB available,
+       never more than five or the cores, and prints its choice and its
+       cost. Seven jobs made the top runs a third slower (design notes 67).
+       The filter bench now steps one biquad through its settings and
+       holds 2.75 GB, so a top run (3.2 GB) is the largest, and the other
+       transistor benches solve on KLU (design notes 73).
+     - ``.ci/run``
+     - See the README's CI run.

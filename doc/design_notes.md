@@ -504,3 +504,185 @@ Before the trim, the filter bench read 1.011 dB of peaking at fsel 3 at ss_passi
 With the falling-edge clock points the top run took less CPU time than the runs without them (60.5 at tt and 77.2 at slow, design notes 44 and R15), although the logic alone took about a quarter more; the runs shared the cores differently, and the cause was not looked into. The waveforms (`riesine_tools.plot_top` on the three folders) were looked at. At fast the output held 0.9 V through the 32 us of power-down, moved by about 10 mV between release and 39 us, and swung from 0.80 to 1.00 V from the walk's start at about 45 us, with the cosine toggling at about 51, 64 and 77 us; at the re-entry (88 us) it followed the `dac` down to about 0.84 V and returned to 0.9 V as the buffer output opened, and the logic rail fell to 0.4 V within about 8 us and 0.2 V by the end. The supply current spiked to about 500 uA at release, ran at 80 to 120 uA with clock ripple in operation and near zero in both power-down phases. tt and slow looked alike after their 2 us power-down, with a dip of the output to about 0.885 V and 0.88 V in the first microseconds after release.
 
 The offset row read +12.05 mV 3 sigma at 125 C (+11.04 at -40 C and +11.02 at 27 C; the 30 readings of each sample's worst setting average +0.55, +1.17 and +2.09 mV with sigma 3.3 to 3.5 mV), against -11.59, -9.97 and +10.28 mV in the offset runs of section 50. The changes of sections 55 and 56 do not cause the difference: two runs of the offset bench with the old hold-detector tail copy and with the old power-down inverter read the first 24 samples at -40 C equal to the CI run's within 1e-5 mV, and the clean-clone CI run of commit 4a19b2f, before those changes, read all 90 samples equal to this run's within 1e-3 mV. Nor is the extracted array: the same bench with the schematic array (`signoff/riesine.toml` without the array's layout key, in a scratch copy) read +12.08 mV at 125 C, its six 3-sigma values from -11.35 to +12.08 mV. So the netlist or bench of the runs in section 50 differed from the merged schematic that CI runs; which difference moves the readings by about 1.5 to 2 mV was not traced. The row holds with 2.95 mV to spare.
+
+## 58. Analog path bench and the settled period
+
+The top bench stops 56 us after release, so it cannot show that the period it reads as settled (about 27 to 53 us after release) really is. `benches/analog_path.sp` runs the analog path of the wake bench (extracted array, bias, biquad at fsel 3, buffer into 20 kOhm parallel 100 pF, references through 100 Ohm, 1 uA bias) with its 33 select lines and their complements in the RTL's own sequence at div 0. `scripts/gen_select_sequence.py` runs `rtl/riesine_logic.sv` through the Icarus reference of the top bench for 700 clocks and writes `benches/select_sequence.spice`, one PWL source for each select line into a sky130_fd_sc_hd__buf_1 (sel) and a sky130_fd_sc_hd__inv_1 (seln) on the bench supply. Each change starts 0.5 ns after the rising edge at which the macro's logic makes it, 450 ns plus 200 ns per clock after release, because the release flip-flops drop hold at the third rising edge. `make select-check` (part of `make all`) regenerates the file and compares it with the committed one. Power-down lasts 32 us at the fast corner and 2 us elsewhere, as in the top bench, and operation runs 136 us after release.
+
+`riesine_tools/analog_path_post.py` finds the settled period as the top post script does and compares its peak-to-peak with that of the last whole period of the run, at least three periods later; the row `reference_settled` holds the difference within 0.5 %. On the netlists before sections 59 and 60 (run outside `signoff/riesine.toml` with the same deck) it read +0.0005, +0.0007 and +0.0001 % at tt, slow and fast (200.235 against 200.234 mV at tt) in 459 to 510 CPU-seconds, about 7000 time points. The figures on the final netlists are in the README, from its named CI run.
+
+## 59. Every cutoff setting from power-down
+
+Released from power-down at fsel 0, 1 or 2, the output fell far below the held tap: -117 mV at fsel 2 and -207 mV at fsel 1 at tt (wake bench, tap 16 held, schematic, measured from the held tap's level), and fsel 0 collapsed to 0.2 to 0.8 V. Each path's output flip is parked at a rail in power-down and slews to its working level on its own divided current (about 1 V in 7 us at 156 nA for the 889 nS flip `q889`, in 120 us at 14 nA for the 89 nS flip `q89`), while the start hold waited only for the roots and the fast path's flip, so it opened about 9 us after release with the sourcing side of the slow paths still dead.
+
+The repair has three parts, each found by the wake bench at tt with the internal nodes saved.
+- The hold now also waits for the selected slow path. A node `slowok` is pulled up by small PMOS copies of `q889` and of the 8.9 nS path's `d2b` against a sink of a few nA from `nb`; the idle flips sit at vdd, so only the selected copy counts. A fixed sink against the 89 nS flip's copy (first 2/10, then 0.5/10, then four 0.42/10 in series) opened the hold early at slow and never at fast, so that path has its own node `ok89`: an exact copy of the flip's output side against the composite that feeds the flip with twice its units. Both nodes switch a device of the hold's detector chain, bypassed at fsel 3.
+- With the hold longer at fsel 2, the 889 nS path's flip lag pulled `dac` down 22 mV through the hold switch and the tap resistance while held. Its output switches now wait for the hold as the fast path's do.
+- The buffer started about 3 us after release while the filter nodes and `dac` were still charging from `refl` through the tap, 14 to 26 mV low depending on the banks. The buffer's start delay now begins when the output OTA's hold opens (`ready`, a new pin of the OTA, the biquad and the buffer). Until then the output is high impedance and the electrode rests on its own 0.9 V bias. What remains is the step of the Miller capacitors when the buffer's first stage starts, -14.3 mV at tt and -20.4 mV at slow at every setting.
+- The first PMOS copy of `q889`, 1/6.5, failed the model-bin check of `make test` (its ss bin is fatal at -40 C), so it is one 4/10 unit of the flip itself, which fires earlier; the hold's own fall of 3 to 4 us covers the rest of that fast flip.
+
+The 89 nS copy adds about 400 um2 of gate to `q89`, so the flip's pole moves down by about a third. The 2 kHz setting now reads 1.999, 2.228 and 1.845 kHz with 0.29, 0.29 and 0.25 dB of peaking at tt, slow and fast (1.921, 2.142 and 1.774 kHz and 0.13, 0.13 and 0.09 dB before), within its 25 % and far inside `filter_stability`.
+
+Wake bench at tt / slow / fast (schematic array, `build/scratch` copy of `benches/wake.toml` with the deck's saves extended):
+
+| fsel | Hold opens after release (us) | Excursion from the held tap (mV) | Settled within 1 mV (us) |
+|---|---|---|---|
+| 3 | 9.1 / 10.8 / 7.4 | -14.3 / -20.4 / +17.0 | 12.2 / 14.9 / 10.1 |
+| 2 | 17.4 / 20.3 / 14.3 | -14.3 / -20.1 / -15.1 | 40.4 / 40.5 / 54.1 |
+| 1 | 265 / 318 / 212 | -14.3 / -20.1 / -14.5 | 713 / 703 / 701 |
+
+The rows bound the excursion at 25 mV, the fsel 3 figure at the worst crossing before this change (section 56), and the settling at four periods of each cutoff (20 us, 200 us, 2 ms and 20 ms): one period of the fastest output for which each setting is recommended (about a fifth of its cutoff, section 61) is five.
+
+fsel 0 is not repaired. With the hold open at 279 us at tt, the 8.9 nS path then falls into a relaxation oscillation: the flip's diode node `q8x` swings from about -0.4 V to 1.8 V every 1.3 ms, and the biquad output saws between 0.2 and 0.8 V (20 ms run with a 10 us step limit, and a 2 ms run with a 200 ns limit, both at tt). The review saw the same collapse before these changes (fsel 0 at 0.49 V and falling 400 us after release). The operating point that the offset and filter benches solve is not reached from power-down. The loop of the flip's follower (`xq8f` at 0.25 uA into about 1400 um2 of gate) and its diode at about 1 nA was not analysed further. One attempt is recorded (the hold), and the fsel 0 wake rows stay in `signoff/pending`. `wake_settle_200hz` reads about the length of the 6 ms run while the output oscillates, so it says nothing about fsel 0 until the oscillation is mended, and `wake_drift` shows the failure. Section 65 mends it.
+
+## 60. fsel taken only in power-down
+
+fsel stepped from 2 to 3 while running pulled the output 245 mV low at tt, because the fast path's output switches closed at once while its flip was still coming down from vdd, and every other change restarts a flip from a rail with no hold. Two sky130_fd_sc_hd__dlxtp_1 latches on the always-on supply (`spice/riesine_setting.spice`) now pass fsel only while `pd` is high, so a change during operation waits for the next power-down, where the start hold of section 59 covers it. `benches/fsel_change.sp` runs the analog path at fsel 3 under the RTL's select sequence, steps the fsel pins to 2 55 us after release and prints the setting that the latches hold and the largest difference of the sine from one period earlier, from the step to the end. It read fsel 3 held and +0.007, +0.010 and +0.004 mV at tt, slow and fast (extracted array). A first version stepped from 2 to 3 55 us after release and read -61 mV after the step, and a second one stepped at 90 us and read +5.1 mV at tt: at fsel 2 the output under the sine sequence was still settling (by 23 mV over the period before that step), so the figure measured the start and not the step. At fsel 3 the output repeats within a millivolt from about 27 us after release (section 58).
+
+## 61. Lag against the div code
+
+The cosine lag is about half a step (2.81 degrees) plus the phase of the biquad and buffer at the output frequency. `benches/lag.sp` is the filter bench's four biquads with their buffers and the electrode load, with the phase and attenuation printed at every div code's frequency, and `make lag-table` runs it at tt, slow and fast and writes the recommended setting for each code (the lowest cutoff whose lag stays within 8 to 35 degrees at all three corners) with `scripts/lag_table.py`. At fsel 3 and div 0 it reads 24.85, 23.02 and 26.69 degrees against the top bench's 24.4, 22.9 and 25.9 (CI run of d06830a). The lag bench uses a 70 kOhm tap source and ideal bias currents where the top bench has the extracted array and the bias block. Five codes (2, 6, 9, 12 and 13) have no setting inside 8 to 35 degrees at all three corners. The table in the README comes from `make lag-table` on the netlists after sections 59 and 60. Against a first run before them, the 2 kHz setting's attenuation at div 6 moved from -0.11 to -0.20 dB and its lags by 0.1 degree at most, from the gate area that the 89 nS check adds to `q89`; the recommended settings did not change.
+
+## 62. Printed midline and token errors as a row
+
+The top post script printed `midline_v` as the mean of the sine from release to re-entry, a span holding the 64-clock wait and no whole number of periods, so it read 0.912 V at tt where the last whole period's mean is 0.900 V. `midline_v` is now the time-weighted mean over the settled period. A `[[spec]]` row of the project's own in `signoff/riesine.toml` is judged at every corner like a locked row, so `token_errors` (at most 0 clocks, every corner) now holds the select lines and slope to the RTL, and the post script prints every figure whatever the count, exiting non-zero only when it cannot read or compute a figure.
+
+## 63. CI jobs and cost
+
+A top run holds about 3 GB and a filter run 4.2 GB, and a CI run with eight jobs peaked at 22.1 GB of 23.5 GiB. `.ci/run` now gives each `signoff run` one job for each 4.5 GB of MemAvailable, never more than the cores and at least one, prints what it read and chose, and ends with its wall time and the CPU time of everything it ran.
+
+## 64. Clean-clone CI run of the first wake repair
+
+`.ci/run` on a clean clone of the first state of the wake repair (a commit, 60c2a3b, that was not kept in the history; empty HOME, CI=true, 8 cores, -j 5 chosen from 23.5 GB available) failed after 158 minutes, 603 CPU-minutes in all. The tests (99), the logic tests and the build passed, and `signoff/riesine_array.toml` ended SIGNOFF PASS. `signoff/riesine.toml` ended SIGNOFF FAIL only because the fsel 0 wake run at fast had not finished after 60 minutes (its tt and slow runs took 21 minutes each and read -596 and -192 mV). The fsel 0 setting is therefore left out of the wake rows and listed pending (`wake_fsel0`).
+
+The top runs took 4505, 5167 and 6116 s of analysis at tt, slow and fast, against 3497, 4036 and 4707 s in the run of section 57, with the same 37345 time points at tt. The circuit adds a few tens of transistors to the 3540 of the logic, so the cause is more likely the machine than the netlist; it was not traced. The fast top run is the longest path of the whole CI run: without the fsel 0 runs the other benches of that run finished about 10 minutes after it, so the run takes about 110 minutes, close to the 120-minute limit on this machine and far over it on a 2-core machine.
+
+The waveforms of the fast top run, the corner closest to failing (lag 25.9 degrees, wake-up 40.8 us), were looked at with `riesine_tools.plot_top`. The sine holds 0.9 V through the 32 us of power-down, dips about 7 mV when the buffer's first stage starts after release, stays on the electrode's own 0.9 V bias until the buffer output opens about 10 us after release with a spike of about +18 mV, and swings from 0.80 to 1.00 V from the walk's start at about 45 us with the `dac` staircase leading. The cosine rises three clocks after release, falls at about 51 us and toggles at 64 and 77 us. At the re-entry into power-down at 88 us the output still follows `dac` down to about 0.84 V for about a microsecond before the buffer output opens, then returns to 0.9 V on the load; this step into the electrode on entering power-down was in the earlier runs too and is not repaired. The supply current spikes to about 500 uA at release, runs at about 40 uA while the filter is held, 80 to 120 uA with clock ripple in operation, and near zero in both power-down phases. `token_errors` read 0 of 277 at every corner.
+
+Not run in a transient after this change: a change of `div` while the sine runs (the logic is unchanged, and its RTL bench changes `div` at random times), and the wake of fsel 0 beyond 6 ms. A sine running at fsel 1 or 2 when `pd` is entered was not run either; only the fast top run enters power-down from operation, at fsel 3. `make crossings` was not run again after the changes of sections 59 and 60, so the crossings table of section 56 describes the circuit before them.
+
+## 65. The 8.9 nS flip from power-down
+
+The relaxation oscillation of section 59 was reproduced with the biquad alone at fsel 0 and tt (input held at 0.9 V, bias block, 3 ms, a `build/scratch` deck): the output sawed between 0.3 and 0.7 V. Its flip `q8x` sits at vss until `d2a` has come down about 300 us after release, then rises at the flip's current of about 1.5 nA on little more than drain capacitance. Once the follower `xq8f` lifts `q8`, the rising gate pushes `q8x` further up through the gate-drain capacitance of the triode lvt top unit, so `q8x` ran to 1.8 V, `q8` to about 1 V, the diode stack then pulled `q8x` to -0.4 V, and the cycle restarted about 1 ms later.
+
+Three changes, each tried on that deck at tt:
+- A 1 pF MIM capacitor on `q8x` (`xc8x`) ends the oscillation: `q8x` now rises in about 0.7 ms and settles. The output still rose 170 mV while the hold had opened on `d2b` alone, and `q8` still overshoots its level by 50 to 80 mV, because the seven-unit diode stack lags its gate at these currents. 2 pF moved the overshoot only from 84 to 60 mV, and twice the follower current did not change it.
+- The hold now also waits for this flip. `k8` compares a copy of the flip's diode stack with one of the three strings that feed the flip, and switches `slowok`'s `d2b` branch. Without a capacitor the hold opened at the overshoot's peak (-28.7 mV at the filter output); 0.6 pF on `k8` delays it by 100 to 500 us, past the overshoot (-10.9 mV).
+- What remained came from `nb`: the start current into `nb` lasts as long as the hold, 1.6 ms here, and holds `nb` 42 mV high, so the follower's sink ran about three times its current; when the hold opened, `q8` stepped up 30 mV and the flip's output side pulled `out` down. The follower's sink now mirrors from `nr`, which the start current does not reach (-1.5 mV).
+
+On that deck at slow and fast the hold opened 2158 and 1004 us after release with `q8` within 2 mV of its level, and the filter output stayed within 1 mV of its level after the hold (schematic). The wake bench at tt and fsel 0 (schematic array, `signoff sim benches/wake.toml wake --corner tt --at fsel=0`) read the hold open 1612 us after release, an excursion of -14.27 mV (the buffer's start, as at the other settings), settled within 1 mV at 1615 us, 0.043 mV of end drift and -0.60 mV of end offset, in 2 minutes of CPU. The fsel 0 wake rows are back in `signoff/riesine.toml`.
+
+The two capacitors add about 770 um2 of MIM to each OTA, and the check adds about 990 um2 of gate, 700 of it on `q8`. The other settings' devices are unchanged, except that `slowok`'s `d2b` branch has a switch in series, which is open at fsel 1 to 3 where `d2b` sits at vdd.
+
+The capacitor puts a pole near 7 kHz into the flip, on one half of the signal, and the check's string adds 286 um2 of gate to `d2a`. The filter bench at tt (`signoff sim signoff/riesine.toml filter --corner tt`, schematic) read the 200 Hz setting at 218.0 Hz and 0.08 dB of peaking, against 210.0 Hz and 0.04 dB before, and the other settings unchanged. A 0.5 pF capacitor read 214.3 Hz, but on the scratch deck at tt `q8` overshot by 122 mV and the hold opened in the undershoot that follows, with +5 mV at the filter output; only the 1 pF capacitor was run at slow and fast, so it was kept. At slow the setting read 230.6 Hz before, so about 239 Hz is expected against the 250 Hz of `cutoff_200hz`. The offset bench at tt with 2 samples at each temperature (`--samples 2`) read at most 8.65 mV, 3 sigma of two samples, so the systematic offsets did not move; the 30-sample row was left to the CI run.
+
+The clean-clone CI run of the fsel 0 repair (a commit, 079e9c1, that was not kept in the history, with the circuit committed here; empty HOME, CI=true, -j 5) passed in 118 minutes 28 seconds and 562 CPU-minutes: `signoff/riesine.toml` ended SIGNOFF OPEN with only the model and flow rows open, and `signoff/riesine_array.toml` SIGNOFF PASS. Its wake runs (extracted array) at tt / slow / fast:
+
+| fsel | Hold opens after release (us) | Excursion from the held tap (mV) | Settled within 1 mV (us) | End drift (mV) |
+|---|---|---|---|---|
+| 3 | 9.1 / 10.8 / 7.3 | -14.3 / -20.4 / +16.9 | 12.1 / 14.9 / 10.0 | 0.0026 / 0.0021 / 0.0008 |
+| 2 | 18.0 / 21.0 / 15.0 | -14.2 / -20.1 / -12.8 | 41.1 / 41.7 / 44.1 | below 0.0001 |
+| 1 | 265 / 318 / 212 | -14.2 / -20.1 / -13.6 | 708 / 702 / 694 | 0.0001 / 0.0002 / 0.0018 |
+| 0 | 1611 / 2160 / 1004 | -14.3 / -20.2 / +12.2 | 1650 / 2165 / 2044 | 0.062 / 0.119 / 0.284 |
+
+The corner closest to failing is slow for the excursion (-20.4 mV at fsel 3 and -20.2 mV at fsel 0 against 25 mV) and fast at fsel 0 for the end drift (0.284 mV against 0.5 mV, with -2.6 mV of end offset still settling). The 200 Hz setting read 218.0, 239.4 and 178.8 Hz in the filter bench of that run. The top runs took 4913, 5584 and 6727 s of analysis, 8 to 10 % more than in the run of section 64 with the same netlist of the logic and the same 37338 time points at tt (37345 before), so the machine's speed varies by that much between runs. The wall time is 1.5 minutes under the 120-minute limit; the fast top run sets it, and the three fsel 0 wake runs, about 10 CPU-minutes each, ran after the top runs had freed their jobs.
+
+The CI run of the state before this change (a commit, 4a3bc6d, that was not kept in the history) failed on `wake_drift` alone: with fsel 0 out of the row, every drift read a few microvolts (0.0026 mV at most), and `signoff` took 0.0026 against 0.5 mV for a figure missing its unit's prefix. The wake bench prints 1e3 times the volts, so its `[[bench]]` lists `end_drift_mv` in `as_printed`.
+
+Not run in a transient after this change: `pd` entered while the sine runs at fsel 0 to 2, a change of `div` while the sine runs, and the fsel 0 wake beyond 6 ms. A change of fsel while running waits for the next power-down (section 60), whose start every wake row now covers.
+
+
+## 66. Model parameters from the blocks
+
+The model's command benches run three decks at their own corner and sample: `benches/model_taps.sp` (the array alone, 33 taps open and with 1 uA drawn from `dac`, then the `dac` impedance with every tap off), `benches/model_filter.sp` (bias, 200 kHz biquad, buffer and load, offsets and AC from an ideal source on `dac`) and `benches/model_blocks.sp` (one OTA at the 200 kHz setting with its output held at the common mode, swept over ±0.1 V at 0.8, 0.9 and 1.0 V, and one buffer as a follower swept from 0.78 to 1.02 V). The figures below are from these decks at tt without mismatch (`signoff sim signoff/riesine.toml model_sfdr --corner tt --samples 0`, extracted array, other blocks schematic).
+
+Two first cuts of the fit were wrong.
+
+- The `dac` capacitance was first read from the response of `dac` to both references at 100 kHz to 1 MHz with tap 16 selected. That reads the string's own distributed capacitance to the substrate, about 2 pF in all, and gave 2.4 pF, an RC of 181 ns at tap 16 and a third harmonic of -39.5 dBc in the model. A change of tap leaves only the charge on `dac` itself at the wrong voltage, and the string nodes start at their own voltages, so the delay of a step is the tap's DC resistance times the node capacitance alone (the integral of the settling error is Z(0) times the charge). With every tap off the array gives 84 fF on `dac` and the OTA input adds 23 fF at 1 MHz, so tap 16 has 75.7 kOhm and 8.1 ns. The model now reads -66 dBc at the third harmonic.
+- ω0 and Q were first fitted at the -90 degree point (145.7 kHz, Q 0.93). Such a second-order response overstated the gain at 39.06 kHz by 1.8 %, and it put the staircase images at 2.46 and 2.54 MHz 49 dB down, where the biquad passes 4.2 % of its DC gain (-27.5 dB), because each fixed plate returns through its 45 kOhm resistor. The model now takes that floor at 2.5 MHz as a share of the input that passes straight to the output, and sets ω0 and Q so that the response at 39.06 kHz is exact (136.7 kHz, Q 0.794). The model's worst spur is then the image at 63 f, -62.2 dBc, ahead of the third harmonic at -66.1 dBc.
+
+The model's amplitude at tt is 200.08 mV peak-to-peak against 200.23 mV in the analog path bench (`signoff sim signoff/riesine.toml analog_path --corner tt`, the deck that the agreement bench now runs). The settings other than 200 kHz keep their designed cutoff and Q, and the start hold times keep the wake bench's typical figures, because no block run of the model measures them. Neither CI row runs those settings.
+
+A single deck for all three first took 148 s at tt, because every point of the DC sweeps solved the biquad as well. Three decks take 12, 30 and 14 s of CPU. Most of the filter deck's time is the set-up of its kit devices, about 0.7 MB and 20 ms each.
+
+## 67. Filter bench memory and CI jobs
+
+The model and agreement benches add about 30 runs of the model's block decks (a minute each) and replace the analog path bench, and a clean-clone CI run already took 118 minutes with five jobs (section 65). Five jobs came from a filter run's 4.2 GB. That run held six biquads and two OTAs, about 0.3 GB of kit device set-up for each OTA. The bank leakage biquads and the gm OTAs now run as their own bench, `benches/filter_static.sp`, which prints `ipd_na`, `bank_leak_na` and the gm figures. A filter run at tt then peaked at 2.83 GB (sampled every 3 s) and read the same cutoffs and peaking as before (`signoff sim signoff/riesine.toml filter --corner tt`: 217.99 Hz, 1998.8 Hz, 19042 Hz, 196.04 kHz, 0.288 dB), and `filter_static` read gm_cm_pct 0.308 at tt. The largest run is then a top run (3.16 GB in the run below), and `.ci/run` was set to give each job 3.3 GB, seven jobs from 23.5 GB.
+
+The clean-clone CI run of that state (commit fe6e621, -j 7 from 22.5 GB available) showed the cost of it. The top runs ran at full CPU throughout, but each took about a third more CPU time than at five jobs: the tt run took 6896 s of analysis against 4913 s in the run of section 65 on the same netlist, and read the same figures (39.0618 kHz, 200.315 mV, 24.39 degrees, 40.675 us, 136.295 uW, 0 of 277 clocks). Seven ngspice runs of 0.8 to 3.2 GB each slow one another, most likely through the memory they share, which was not measured further. Every other bench of that run read the figures of section 65 again, and the model, agreement, flow and logic benches read their rows met (README). The slow and fast top runs had not finished after 117 minutes, and at the same ratio the fast one would pass its 130-minute time-out. `.ci/run` gives each job 4.5 GB again, five jobs, the setting under which the fast top run took 112 minutes, the filter bench stays split, and the top bench's time-out is 200 minutes so that a loaded machine does not end a run that is only slow. No clean-clone run of this last state has finished. That run also showed that `signoff run` skips a bench that no row uses ("not run, as no row uses them: filter_static"), so since the split the leakage and gm figures are printed only by `signoff sim` and `make crossings`, not by CI. In that run the slow and fast top runs ended at the 130-minute time-out, and `signoff/riesine.toml` failed on the rows of the top bench at those corners.
+
+## 68. Flow bench and the simulated netlist
+
+The first run of the flow bench under signoff (`signoff sim signoff/riesine.toml flow`) gave no figure: signoff refused the command's figures because it never read `$SIGNOFF_NETLIST`, so they could not be told to belong to this circuit. The flow takes `rtl/riesine_logic.sv`, and the benches simulate the netlist that `make logic` maps from it. `scripts/run_flow.py` now checks, under signoff, that the `riesine_logic` it is handed equals `build/logic/riesine_logic.spice` and fails otherwise, as the logic bench does. The run then read 156.6466 ns of setup slack, 0.2158 ns of hold slack (the fast corner, `div[1]` into its synchroniser) and 0 route violations, in about 3 minutes with two threads.
+
+## 69. The logic fault and the bench's exit code
+
+The logic bench exited 1 whenever a test failed, as `make logic-test` needs. Under signoff a command that exits non-zero gives no value, so with the RTL fault planted the `logic_bench` row was not measured rather than failed, and signoff did not count the fault as caught (a probe configuration with the logic bench, one row and the fault: "no item went from pass to fail ... the command of bench logic exited with 1: 18 passed, 59 failed"). The first clean-clone CI run of the model state was stopped when this was found. The sign-off bench now runs `run_logic_tests.py --figure`, which exits 0 once it has printed its count, so the row judges the count, and any test, compile or tool failure still raises it above 0. The probe then read the fault as caught. The array fault (`tests/faults/array_tap_spacing.patch`) was built in a copy with `make array-layout` and read 34.3 dB of SFDR at tt (`signoff sim signoff/riesine.toml model_sfdr --corner tt --samples 0` in the copy), with the second harmonic worst.
+
+## 70. Logic testbench around the model
+
+`tests/logic/riesine_model_tb.sv` runs the logic inside the real-number model in Icarus as part of the logic tests. The model costs about 0.65 ms of CPU a clock while its filter runs, so two whole periods of every `div` code would take about 85 minutes. The bench checks whole periods of the sine and the cosine (exactly 64 M clocks), the cosine edges against the sine's extremes (the extreme follows its edge by more than 0 and at most 40 degrees) and the staircase's end taps at codes 0 to 6, each at its recommended setting, and one step interval to the exact clock at codes 7 to 15, which sets the frequency because a period is 64 steps. With `+all_periods` it checks whole periods at every code; codes 0 to 12 passed that way, and 13 to 15 were not finished (about 20 minutes each). The bench also holds `pd` over a change of `div`, forces the ring empty, to two tokens and to all ones, and fails on any unknown output or a NaN sine after the first power-down. It passes 22 checks in about 45 s, and with the RTL fault planted the logic tests report 58 failures.
+
+Reading the RTL for the forced states showed one case the ring repair takes two clocks over: a lone token forced onto tap 0 with the slope low (or onto tap 32 with the slope high) is shifted out at the next step, the ring is empty for one clock, and the refill then puts the token on tap 16. The walk never reaches that state itself, because the slope turns as the token steps onto an end tap. It was seen in the RTL alone with every tap forced on just before a step; the bench forces its states while the token walks up and does not cover it.
+
+## 71. Transistor SFDR against the model
+
+`make model-compare` ran the analog path (extracted array, schematic filter, buffer and bias, select lines through kit cells in the RTL's sequence) for 538 us at tt, 5809 s of analysis, and the model from the same corner's block runs. The last 16 periods, sampled once a clock, read:
+
+| Spur | Transistors (dBc) | Model (dBc) |
+|---|---|---|
+| 2nd harmonic | -58.5 | -66.9 |
+| 3rd harmonic | -64.5 | -66.1 |
+| 5th harmonic | -75.3 | -81.4 |
+| image at 63 f | -67.8 | -62.2 |
+| SFDR | 58.5 dB | 62.2 dB |
+
+The run printed 58.48 dB with the transistor samples taken mid-clock. The images at 63 f and 65 f alias onto one bin whose level moves with the sampling point (-62.8 to -70.8 dBc over four points of the clock), so the script now samples the transistors 1 ns after each rising edge as the model's bench does. The figures above are read that way from the same waveform. The model is 3.7 dB optimistic at tt, and it misses the source of the transistors' second harmonic. Its OTA table keeps only the odd part of each OTA's curve, and the charge that the tap switches inject into `dac` is not modelled, so either may be the source. It was not traced. Both figures meet the specification's 50 dB, and the model meets the 60 dB stretch figure where the transistors do not.
+
+## 72. The filter split taken back
+
+With five CI jobs again (section 67) a filter run of 4.2 GB fits its 4.5 GB, and the split had cost coverage: `signoff run` skips a bench that no row uses, so `filter_static` never ran in CI and R2's gm_cm_pct, the power-down leakage of a biquad and the bank leakage were no longer printed at any corner. `benches/filter.sp` holds them again as before the split, with the responses written for the datasheet plot, and `benches/filter_static.sp` is gone. This state was not run through CI in full before the session ended.
+
+## 73. CI cost against the 120-minute limit
+
+The platform's CI run of the state of section 72 did not finish within its 7200 s: it had printed only the lock check of `signoff/riesine.toml` when it was ended. The slot-minutes of the fe6e621 run (seven jobs, section 67) were, besides the three top runs: offset 188, wake 98, agreement 63, model_sfdr 37, fsel change 32, filter 12, taps 8 and flow 5. The three `[[fault]]` entries run after the specification rows, and the array fault reruns the 30 samples of `model_sfdr`, so the run ends 12 to 19 minutes after its last top run. Together with the 6 minutes of tests and build before `signoff run` and the fast top run's 112 minutes at five jobs, that is over the limit.
+
+`signoff` writes `set ngbehavior=hsa` into a `.spiceinit` in each run folder, which keeps the set-up of a run short (23 s for a top run, 6 s for an offset sample). A copied run folder without it set up the top deck in 462 s, because then the set-up grows with the square of the transistor count; this is a trap when a run is repeated by hand.
+
+Each change below was run in pairs on the same deck, one bench at a time (CPU seconds, tt):
+
+| Deck | Sparse | KLU | Figures |
+|---|---|---|---|
+| offset sample | 87 | 39, 29 with `noopiter` | offsets identical |
+| taps sample | 12.1 | 8.1 | identical |
+| wake, fsel 3 | 434 | 150 | excursion -14.281 / -14.2811 mV, settled 12.12 / 12.14 us |
+| wake, fsel 0 | 776 | 264 | settled 1650 / 1856 us (bound 20000 us), end drift 0.062 / 0.052 mV, end offset -0.571 / -0.590 mV |
+| fsel change | 772 | 258 | 0.00665 mV both |
+| analog path | 1176 | 679 | reference and last period 200.2337 mV both |
+| buffer loop | 0.5 | 0.5 | identical |
+| filter (whole) | 438 | 166 | identical |
+
+So every transistor bench but the top one (already on KLU) now sets `.option klu`, the offset bench also `noopiter` (the operating point goes straight to gmin and source stepping, which it needed at every sample), and `benches/model_blocks.sp` `option noopiter` (41 to 25 s, tables bit-identical). The wake settling time at fsel 0 moves by 206 us between the two solvers, about one part in ten of the time after the hold opens, because the output creeps into its 1 mV band at a few uV per us there; the bound is 20000 us. Tried and slower: `itl2=200`, the default `reltol`, finer DC steps, `optran` and one DC sweep over fsel.
+
+The filter bench held six biquads and two OTAs and peaked at 4.84 GB on KLU as on Sparse (not 4.2 GB as the earlier sampling read). It now steps one biquad through the four settings with `alter` and runs an AC analysis at each, with the operating point at fsel 0 and 3 for the supply rows, saving only the output and the supply branches. `signoff sim signoff/riesine.toml filter --corner tt` read all 16 figures of the old deck to the last printed digit (11.06 and 12.799 uA, 0.2323 nA, 0.0010203 nA, 961.49 and 964.45 nS, 0.30844 %, 0.08361 / 0.28776 / 0.14481 / 0.26939 dB, 217.99 Hz, 1998.8 Hz, 19042 Hz, 196.04 kHz) in 89 s and 2.75 GB. A top run (3.2 GB) is then the largest, so `.ci/run` gives each job 3.5 GB and never more than five jobs, since seven slowed the top runs by a third (section 67).
+
+The fast top run held `pd` for 32 us before release and again for 32 us after re-entry. In power-down the clock runs, which is what `powerdown_current` reads (the release flip-flops' clock current), and costs about 25 CPU seconds per microsecond (tool notes, section 5), so the two phases cost about 27 of its 78 CPU-minutes alone. They are now 8 us and 12 us; the row still reads the last 2 us of each, and the bench prints the supply over a window 4 us earlier (`ipd_first_early_ua`, `ipd_reentry_early_ua`) to show whether it has settled. The readings at 32 us were 0.279 and 0.292 uA against 5 uA (079e9c1 run).
+
+## 74. Wake excursion stepped over at the fast corner
+
+The clean-clone CI run of commit 9f44a40 (section 73, SIGNOFF PASS in 79 minutes 36 seconds) read the wake excursion at fast as +21.8 mV at fsel 3, -15.5 at fsel 2, -14.7 at fsel 1 and +7.2 at fsel 0, where the earlier runs on the sparse solver had read +16.9, -12.8, -13.6 and +12.2, and the fsel 0 settling time as 1083 us against 2044 us. tt and slow read the same figures on both solvers. A figure that moves by 5 mV with the solver's rounding is not resolved in time, so the fast corner was run again with finer steps (`signoff sim signoff/riesine.toml wake --corner fast --at fsel=N` in scratch copies of the deck, extracted array, schematic blocks):
+
+| Run at fast | fsel 3 | fsel 2 | fsel 1 | fsel 0 |
+|---|---|---|---|---|
+| bench of 9f44a40 (step at most 20 ns, 150 ns, 1.5 us, 3 us) | +21.83 mV, 10.04 us | -15.53 mV, 55.8 us | -14.66 mV, 703 us | +7.21 mV, 1083 us |
+| step at most 5 ns | +22.35 mV, 10.50 us | | | |
+| step at most 1 ns, KLU / sparse | +22.21 / +22.28 mV, 10.57 us | | | |
+| step at most 20 ns | | -14.30 mV, 38.2 us | | |
+| default tolerance, points forced about every 4 ns for 20 us from release and for 40 us around the hold's opening | | | +19.83 mV, 701 us | +19.83 mV, 2055 us |
+| bench steps with `trtol=1` | +22.25 mV, 10.57 us | -14.41 mV, 38.5 us | +19.65 mV, 702 us | +19.97 mV, 2056 us |
+
+The largest excursion at fast is a short positive spike, about 20 mV at fsel 0 and 1 and 22.3 mV at fsel 3. Scratch copies of the bench at fast that wrote their waveforms (fsel 3 and 1, `trtol=1`) show where it lies: when the buffer output opens, 2.1 us after the start hold (9.45 us after release at fsel 3, 214.1 us at fsel 1), together with the buffer's start pulse of 125 uA in the supply. It is about 0.2 us wide, rises to +22.2 and +19.6 mV above the held tap and is back within 2 mV 0.5 us later; at fsel 3 the output then rests on the fast corner's +3.8 mV offset. `dac` dips by up to 70 mV for about 0.3 us where the hold switches, while the filter still holds its output, and this does not reach `sine`. fsel 0 and 2 were not written out. ngspice's default truncation-error tolerance (`trtol` 7) lets the step grow across it, so the bench's time points read +7.2 mV of it at fsel 0, missed it at fsel 1 (where the start dip of -14.7 mV was then the largest) and read it 0.5 mV low at fsel 3, and the settling time at fsel 2 and 0 moved with the steps. With `trtol=1` the bench's own step limits read the fine-step figures within 0.2 mV at every setting (0.18 mV at fsel 1, 0.14 at fsel 0, 0.11 at fsel 2, within the 0.14 mV spread of the fine-step runs at fsel 3), and a fsel 0 run at fast took under 6 minutes, so `benches/wake.sp` now sets `.option klu trtol=1`. Every excursion stays inside the 25 mV row; the closest is fsel 3 at fast, about 2.7 mV inside it. The other transient benches read the same figures to their last printed digit on both solvers (section 73) and keep the default tolerance.
+
+The clean-clone CI run of commit 9f2773e (this bench, -j 5) passed in 104 minutes 57 seconds and 373 CPU-minutes, SIGNOFF PASS on both configurations, and read the wake figures of the table's last row at fast to the printed digit; every other figure equalled the 9f44a40 run's. The forced-point runs above ran beside it for its first 30 minutes, and its top runs took 4518, 5188 and 4832 s of analysis against 3491, 3965 and 3682 s in the 9f44a40 run, so its wall time is not that of a run alone. The wake runs on `trtol=1` were not timed apart from the rest.
+
+The fast top run of 9f2773e (`riesine_tools.plot_top` on its run folder), the corner closest to failing for lag (25.9 degrees) and wake-up (40.77 us), was looked at. `sine` rests at 0.9 V through the 8 us of power-down, dips about 7 mV at release, shows the buffer-opening spike of about +18 mV about 9.5 us after release, and swings from 0.80 to 1.00 V from the walk's start with the staircase leading; the cosine falls at about 27 us of run time (19 us after release) and toggles at 40 and 53 us, and is low from re-entry at 64 us. The supply spikes to about 490 uA at release, runs at 30 to 50 uA while the filter is held and 80 to 120 uA with clock ripple in operation. At re-entry `sine` still follows `dac` down to about 0.84 V before the buffer output opens and returns to 0.9 V over about 6 us, the step into the electrode on entering power-down that section 64 lists as not repaired. The logic rail is still falling 12 us after re-entry (0.38 V at 72 us, 0.335 V at 76 us), so the re-entry window reads 0.306 uA where the 32 us phase of earlier runs read 0.292 uA; the shorter phase reads the larger current, against 5 uA. `token_errors` read 0 of 277 clocks at tt, slow and fast in both runs.
