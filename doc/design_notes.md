@@ -686,3 +686,31 @@ The largest excursion at fast is a short positive spike, about 20 mV at fsel 0 a
 The clean-clone CI run of commit 9f2773e (this bench, -j 5) passed in 104 minutes 57 seconds and 373 CPU-minutes, SIGNOFF PASS on both configurations, and read the wake figures of the table's last row at fast to the printed digit; every other figure equalled the 9f44a40 run's. The forced-point runs above ran beside it for its first 30 minutes, and its top runs took 4518, 5188 and 4832 s of analysis against 3491, 3965 and 3682 s in the 9f44a40 run, so its wall time is not that of a run alone. The wake runs on `trtol=1` were not timed apart from the rest.
 
 The fast top run of 9f2773e (`riesine_tools.plot_top` on its run folder), the corner closest to failing for lag (25.9 degrees) and wake-up (40.77 us), was looked at. `sine` rests at 0.9 V through the 8 us of power-down, dips about 7 mV at release, shows the buffer-opening spike of about +18 mV about 9.5 us after release, and swings from 0.80 to 1.00 V from the walk's start with the staircase leading; the cosine falls at about 27 us of run time (19 us after release) and toggles at 40 and 53 us, and is low from re-entry at 64 us. The supply spikes to about 490 uA at release, runs at 30 to 50 uA while the filter is held and 80 to 120 uA with clock ripple in operation. At re-entry `sine` still follows `dac` down to about 0.84 V before the buffer output opens and returns to 0.9 V over about 6 us, the step into the electrode on entering power-down that section 64 lists as not repaired. The logic rail is still falling 12 us after re-entry (0.38 V at 72 us, 0.335 V at 76 us), so the re-entry window reads 0.306 uA where the 32 us phase of earlier runs read 0.292 uA; the shorter phase reads the larger current, against 5 uA. `token_errors` read 0 of 277 clocks at tt, slow and fast in both runs.
+
+## 75. Cutoffs at the corner crossings, three attempts
+
+The cutoffs leave 25 % of their names at the two crossings that pair the transistors against the passives (section 56). A gm deck of one OTA at the 20 kHz setting (AC at 0.9 V common mode, scratch copies of `spice/riesine_ota.spice`, `signoff sim` at each corner, schematic) splits the cause. The transistors alone move the OTA's gm from 786 nS (ff, 125 C, 1.62 V) to 1192 nS (ss, -40 C), about 1.40 of it from temperature and 1.09 from process, because the triode conductance follows the square root of the mobility and the input pair runs in weak inversion. The MiM capacitors move the cutoffs by a further 1.163 and 0.884 at the passives corners (fc20k against gm, section 56). The 200 Hz setting also loses about 12 % at 125 C against the others. Within 150 to 250 Hz the spread may be at most 1.67, so the transistors may take at most 1.27 of it beside the capacitors, or the gm must follow the capacitors.
+
+Each attempt was judged first by the gm deck, with the 200 Hz cutoff estimated as section 56's figure at that corner times the ratio of the new gm to the old (the estimate reads section 56's fc20k within 3 % at slow, fast and the four transistor crossings):
+
+| Corner | Schematic now | 1: resistor reference | 2: capacitor reference, replica only | 3: capacitor reference, whole OTA bias (filter bench) |
+|---|---|---|---|---|
+| tt | 210.0 Hz | 214.3 | 213.9 | 223.0 |
+| slow | 230.5 | 202.3 | 224.6 | 208.8 (estimate) |
+| fast | 171.5 | 198.0 | 180.9 | 188.3 (estimate) |
+| ss_cold | 261.9 | 246.3 | 240.4 | 226.0 |
+| ff_hot_low | 148.4 | 159.7 | 164.3 | 186.5 |
+| ss_hot_low | 164.4 | 175.8 | 178.7 | 193.6 (estimate) |
+| ff_cold_high | 237.5 | 226.1 | 224.0 | 207.0 (estimate) |
+| ss_passives_low | 300.6 | 305.4 | 257.8 | 230.1 |
+| ff_passives_high | 132.9 | 135.4 | 154.9 | 188.2 |
+
+1. The replica's 0.25 uA sink was fed from a constant-gm generator of lvt PMOS (2/8 diode, 8/8 device over a res_high_po of about 445 kOhm), so the triode conductance follows the resistor and not the mobility. The temperature crossings come inside 25 %, but the resistor's sheet spread (325 Ohm, -48 and +45 Ohm) moves with the capacitors at the passives crossings, so those two stay out. No resistor reference can hold them, because there R and C both go low or both high.
+2. The resistor was replaced by a 0.45 pF MiM capacitor switched at the 5 MHz clock (two PMOS switches, non-overlapping phases from the bench, 1.8 pF smoothing on each generator node), so the triode conductance follows f times C. The generator read 154 to 445 nA over the corners (tran, 60 us, and 200 us at the three cold corners, where it had not settled 40 us after its start), and the gm deck was then run with those currents. The ss_passives_low crossing still reads 257.8 Hz, because the input pair, whose gm the tail current sets, carries about half of the OTA's resistance and does not follow the capacitors. The spread of 1.66 leaves no margin for centring.
+3. The OTA root currents were also taken from the switched-capacitor generator (in place of the 1 uA from the bench current mirror), with the generator's currents of attempt 2 fed into the filter bench as ideal sources. The filter bench read fc200_hz from 186.5 to 230.1 Hz at tt and the four crossings it ran, and every other setting within 8 % of its name. The fsel 3 peaking at ss_passives_low rose to 1.34 dB against the 1.0 dB of `filter_stability`, most likely because the mirror poles of the fast path fall with the OTA's bias current (0.58 uA in place of 1 uA) while the cutoff stays near 200 kHz, which was not traced, and the bias of the OTAs no longer comes from the bench current mirror that the specification names.
+
+No attempt went into the schematic. The third holds the cutoffs but changes the architecture (a clocked bias reference inside the filter, the OTA bias apart from the bench current) and breaks `filter_stability` at one crossing. It would also bring the 5 MHz clock into the filter benches, whose wake runs at fsel 0 now take 2.2 ms with steps of up to 3 us. `crossing_cutoffs` stays in `signoff/pending` with section 56's figures as the best of the schematic.
+
+## 76. Commits of sections 73 and 74
+
+The commits 9f44a40 and 9f2773e named in sections 73 and 74, and those after them, are not in the project's history. Their last tree was committed again as 3151107 and 5ab0f61, whose circuits, benches and scripts equal those of 9f2773e.
