@@ -559,7 +559,7 @@ The top runs took 4505, 5167 and 6116 s of analysis at tt, slow and fast, agains
 
 The waveforms of the fast top run, the corner closest to failing (lag 25.9 degrees, wake-up 40.8 us), were looked at with `riesine_tools.plot_top`. The sine holds 0.9 V through the 32 us of power-down, dips about 7 mV when the buffer's first stage starts after release, stays on the electrode's own 0.9 V bias until the buffer output opens about 10 us after release with a spike of about +18 mV, and swings from 0.80 to 1.00 V from the walk's start at about 45 us with the `dac` staircase leading. The cosine rises three clocks after release, falls at about 51 us and toggles at 64 and 77 us. At the re-entry into power-down at 88 us the output still follows `dac` down to about 0.84 V for about a microsecond before the buffer output opens, then returns to 0.9 V on the load; this step into the electrode on entering power-down was in the earlier runs too and is not repaired. The supply current spikes to about 500 uA at release, runs at about 40 uA while the filter is held, 80 to 120 uA with clock ripple in operation, and near zero in both power-down phases. `token_errors` read 0 of 277 at every corner.
 
-Not run in a transient after this change: a change of `div` while the sine runs (the logic is unchanged, and its RTL bench changes `div` at random times), and the wake of fsel 0 beyond 6 ms. A sine running at fsel 1 or 2 when `pd` is entered was not run either; only the fast top run enters power-down from operation, at fsel 3. `make crossings` was not run again after the changes of sections 59 and 60, so the crossings table of section 56 describes the circuit before them.
+Not run in a transient after this change: a change of `div` while the sine runs (the logic is unchanged, and its RTL bench changes `div` at random times), and the wake of fsel 0 beyond 6 ms. A sine running at fsel 1 or 2 when `pd` is entered was not run either; only the fast top run enters power-down from operation, at fsel 3. `make crossings` was not run again after the changes of sections 59 and 60, so the crossings table of section 56 describes the circuit before them; section 77 gives the crossing figures of the current schematic.
 
 ## 65. The 8.9 nS flip from power-down
 
@@ -691,26 +691,54 @@ The fast top run of 9f2773e (`riesine_tools.plot_top` on its run folder), the co
 
 The cutoffs leave 25 % of their names at the two crossings that pair the transistors against the passives (section 56). A gm deck of one OTA at the 20 kHz setting (AC at 0.9 V common mode, scratch copies of `spice/riesine_ota.spice`, `signoff sim` at each corner, schematic) splits the cause. The transistors alone move the OTA's gm from 786 nS (ff, 125 C, 1.62 V) to 1192 nS (ss, -40 C), about 1.40 of it from temperature and 1.09 from process, because the triode conductance follows the square root of the mobility and the input pair runs in weak inversion. The MiM capacitors move the cutoffs by a further 1.163 and 0.884 at the passives corners (fc20k against gm, section 56). The 200 Hz setting also loses about 12 % at 125 C against the others. Within 150 to 250 Hz the spread may be at most 1.67, so the transistors may take at most 1.27 of it beside the capacitors, or the gm must follow the capacitors.
 
-Each attempt was judged first by the gm deck, with the 200 Hz cutoff estimated as section 56's figure at that corner times the ratio of the new gm to the old (the estimate reads section 56's fc20k within 3 % at slow, fast and the four transistor crossings):
+Each attempt was judged first by the gm deck, with the 200 Hz cutoff estimated as the schematic's figure at that corner times the ratio of the new gm to the old. The schematic's figures come from the filter bench of the current schematic: tt, slow and fast from the clean-clone CI run of 9f44a40, and the six crossings from `signoff sim benches/crossings.toml filter buffer_loop --corner ss_cold,ff_hot_low,ss_hot_low,ff_cold_high,ss_passives_low,ff_passives_high --samples 0`. The attempts were first estimated on section 56's figures, which describe the schematic before sections 59 and 60 (210.0 Hz at tt, 261.9 at ss_cold, 300.6 at ss_passives_low); the estimates below are the same gm ratios on the current figures, about 4 % higher at every corner:
 
 | Corner | Schematic now | 1: resistor reference | 2: capacitor reference, replica only | 3: capacitor reference, whole OTA bias (filter bench) |
 |---|---|---|---|---|
-| tt | 210.0 Hz | 214.3 | 213.9 | 223.0 |
-| slow | 230.5 | 202.3 | 224.6 | 208.8 (estimate) |
-| fast | 171.5 | 198.0 | 180.9 | 188.3 (estimate) |
-| ss_cold | 261.9 | 246.3 | 240.4 | 226.0 |
-| ff_hot_low | 148.4 | 159.7 | 164.3 | 186.5 |
-| ss_hot_low | 164.4 | 175.8 | 178.7 | 193.6 (estimate) |
-| ff_cold_high | 237.5 | 226.1 | 224.0 | 207.0 (estimate) |
-| ss_passives_low | 300.6 | 305.4 | 257.8 | 230.1 |
-| ff_passives_high | 132.9 | 135.4 | 154.9 | 188.2 |
+| tt | 218.0 Hz | 222.5 | 222.0 | 223.0 |
+| slow | 239.4 | 210.1 | 233.3 | 216.9 (estimate) |
+| fast | 178.8 | 206.4 | 188.6 | 196.3 (estimate) |
+| ss_cold | 272.1 | 255.9 | 249.8 | 226.0 |
+| ff_hot_low | 154.6 | 166.4 | 171.1 | 186.5 |
+| ss_hot_low | 171.8 | 183.7 | 186.7 | 202.3 (estimate) |
+| ff_cold_high | 245.6 | 233.8 | 231.6 | 214.1 (estimate) |
+| ss_passives_low | 312.6 | 317.5 | 268.0 | 230.1 |
+| ff_passives_high | 138.4 | 141.0 | 161.3 | 188.2 |
+
+The same crossing run read, for the other settings of the current schematic, 2535 / 1591 / 1743 / 2283 / 2904 / 1412 Hz at fsel 1, 24.29 / 15.34 / 16.85 / 21.59 / 28.28 / 13.55 kHz at fsel 2 and 244.2 / 160.8 / 179.7 / 213.7 / 292.7 / 137.4 kHz at fsel 3 (ss_cold, ff_hot_low, ss_hot_low, ff_cold_high, ss_passives_low, ff_passives_high), the fsel 3 peaking 0.38 to 0.87 dB (ss_passives_low the largest) and the buffer's phase margin 54.9 to 65.5 degrees. So the 200 Hz setting leaves 25 % of its name at ss_cold, ss_passives_low and ff_passives_high (ff_hot_low now reads 154.6 Hz, inside), and every setting at the two passives crossings; the 2 kHz setting also reads 2535 Hz at ss_cold.
 
 1. The replica's 0.25 uA sink was fed from a constant-gm generator of lvt PMOS (2/8 diode, 8/8 device over a res_high_po of about 445 kOhm), so the triode conductance follows the resistor and not the mobility. The temperature crossings come inside 25 %, but the resistor's sheet spread (325 Ohm, -48 and +45 Ohm) moves with the capacitors at the passives crossings, so those two stay out. No resistor reference can hold them, because there R and C both go low or both high.
 2. The resistor was replaced by a 0.45 pF MiM capacitor switched at the 5 MHz clock (two PMOS switches, non-overlapping phases from the bench, 1.8 pF smoothing on each generator node), so the triode conductance follows f times C. The generator read 154 to 445 nA over the corners (tran, 60 us, and 200 us at the three cold corners, where it had not settled 40 us after its start), and the gm deck was then run with those currents. The ss_passives_low crossing still reads 257.8 Hz, because the input pair, whose gm the tail current sets, carries about half of the OTA's resistance and does not follow the capacitors. The spread of 1.66 leaves no margin for centring.
 3. The OTA root currents were also taken from the switched-capacitor generator (in place of the 1 uA from the bench current mirror), with the generator's currents of attempt 2 fed into the filter bench as ideal sources. The filter bench read fc200_hz from 186.5 to 230.1 Hz at tt and the four crossings it ran, and every other setting within 8 % of its name. The fsel 3 peaking at ss_passives_low rose to 1.34 dB against the 1.0 dB of `filter_stability`, most likely because the mirror poles of the fast path fall with the OTA's bias current (0.58 uA in place of 1 uA) while the cutoff stays near 200 kHz, which was not traced, and the bias of the OTAs no longer comes from the bench current mirror that the specification names.
 
-No attempt went into the schematic. The third holds the cutoffs but changes the architecture (a clocked bias reference inside the filter, the OTA bias apart from the bench current) and breaks `filter_stability` at one crossing. It would also bring the 5 MHz clock into the filter benches, whose wake runs at fsel 0 now take 2.2 ms with steps of up to 3 us. `crossing_cutoffs` stays in `signoff/pending` with section 56's figures as the best of the schematic.
+No attempt went into the schematic. The third holds the cutoffs but changes the architecture (a clocked bias reference inside the filter, the OTA bias apart from the bench current) and breaks `filter_stability` at one crossing. It would also bring the 5 MHz clock into the filter benches, whose wake runs at fsel 0 now take 2.2 ms with steps of up to 3 us. `crossing_cutoffs` stays in `signoff/pending` with the current schematic's crossing figures above as its best.
 
 ## 76. Commits of sections 73 and 74
 
 The commits 9f44a40 and 9f2773e named in sections 73 and 74, and those after them, are not in the project's history. Their last tree was committed again as 3151107 and 5ab0f61, whose circuits, benches and scripts equal those of 9f2773e.
+
+## 77. Block benches at the crossings on the current schematic
+
+The block benches were run at the six crossings on the current schematic (after sections 59 and 60, schematic array, no mismatch) with `signoff sim benches/crossings.toml filter buffer_loop --corner ss_cold,ff_hot_low,ss_hot_low,ff_cold_high,ss_passives_low,ff_passives_high --samples 0`, the same command for `taps offset logic_alone`, and for `wake --at fsel=0,1,2,3`. The cutoffs, peaking and phase margins are in section 75. The other figures:
+
+| Crossing | Tap error | Offset (worst of four settings) | Logic errors in 97 clocks | Supply in power-down |
+|---|---|---|---|---|
+| ss_cold | -0.043 % | -2.31 mV | 0 | 0.26 nA |
+| ff_hot_low | -0.012 % | -1.89 mV | 0 | 16.5 nA |
+| ss_hot_low | -0.014 % | -1.65 mV | 0 | 11.2 nA |
+| ff_cold_high | -0.017 % | -0.41 mV | 0 | 0.38 nA |
+| ss_passives_low | -0.050 % | -2.32 mV | 0 | 0.26 nA |
+| ff_passives_high | -0.012 % | +3.83 mV | 0 | 16.8 nA |
+
+Wake bench (tap 16 held, excursion of `sine` from the held tap after release, then the time to settle within 1 mV of its end value):
+
+| Crossing | fsel 3 | fsel 2 | fsel 1 | fsel 0 |
+|---|---|---|---|---|
+| ss_cold | -18.9 mV, 14.1 us | -18.6 mV, 39.3 us | -18.6 mV, 676 us | -18.6 mV, 1980 us |
+| ff_hot_low | +14.2 mV, 10.3 us | -16.2 mV, 43.8 us | -13.8 mV, 761 us | +14.5 mV, 2228 us |
+| ss_hot_low | -12.0 mV, 11.7 us | -16.0 mV, 42.6 us | -11.9 mV, 717 us | -11.9 mV, 1941 us |
+| ff_cold_high | +15.5 mV, 11.8 us | -15.4 mV, 37.6 us | -15.4 mV, 683 us | -15.4 mV, 1977 us |
+| ss_passives_low | -17.3 mV, 13.5 us | -17.0 mV, 36.9 us | -17.1 mV, 649 us | -17.1 mV, 1804 us |
+| ff_passives_high | +22.6 mV, 11.4 us | +16.6 mV, 46.6 us | +20.3 mV, 780 us | +16.0 mV, 2698 us |
+
+Every excursion stays within the 25 mV of `wake_excursion` (the closest is fsel 3 at ff_passives_high, 2.4 mV inside), every settling time within its setting's bound (20, 200, 2000 and 20000 us), and the drift over the last fifth of the run within 0.5 mV (0.30 mV at ff_hot_low, fsel 0, the largest). The logic-alone bench counted right at every crossing in 774 to 990 CPU-seconds (8 runs shared the 8 cores). These are schematic figures; CI reads the wake rows on the extracted array at tt, slow and fast.
