@@ -218,8 +218,10 @@ The table lists every finding with its covering run and its result so far.
        and read 176 mV. In the clean-clone CI run of commit d06830a (final
        schematic, extracted array) it read 201.0 mV, 39.062 kHz, 25.9 deg,
        40.8 us and 0.274 / 0.287 uA at fast, and ``offset`` +12.05 mV
-       3 sigma at 125 C. The wake bench settles within 11 us at the three
-       corners and the six crossings (design notes 55 and 56).
+       3 sigma at 125 C. The wake bench (schematic array, current
+       schematic) stays within 22.6 mV of the held tap and settles within
+       14.1 us at fsel 3 at the six crossings, and within the bound of each
+       setting at every fsel (design notes 77).
    * - R20
      - About 150 us of top sequence at 18 to 27 CPU-seconds per simulated
        microsecond passes 40 CPU-minutes at slow before any analog node.

@@ -721,7 +721,7 @@ The commits 9f44a40 and 9f2773e named in sections 73 and 74, and those after the
 
 The block benches were run at the six crossings on the current schematic (after sections 59 and 60, schematic array, no mismatch) with `signoff sim benches/crossings.toml filter buffer_loop --corner ss_cold,ff_hot_low,ss_hot_low,ff_cold_high,ss_passives_low,ff_passives_high --samples 0`, the same command for `taps offset logic_alone`, and for `wake --at fsel=0,1,2,3`. The cutoffs, peaking and phase margins are in section 75. The other figures:
 
-| Crossing | Tap error | Offset (worst of four settings) | Logic errors in 97 clocks | Supply in power-down |
+| Crossing | Tap error | Offset (worst of four settings) | Logic errors in 97 clocks | Supply of the wake bench in power-down |
 |---|---|---|---|---|
 | ss_cold | -0.043 % | -2.31 mV | 0 | 0.26 nA |
 | ff_hot_low | -0.012 % | -1.89 mV | 0 | 16.5 nA |
