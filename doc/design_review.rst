@@ -175,11 +175,12 @@ The table lists every finding with its covering run and its result so far.
        each bank and the fixed C2 plate 5 % short of half the fixed C1
        plates, and each fixed plate returns to vss through 45 kOhm.
      - ``filter`` at every corner
-     - Met. With the fixed C2 plate 5 % smaller (design notes 56):
-       196.0 / 204.3 / 193.7 kHz, 18.94 / 21.00 / 17.85 kHz,
-       1921 / 2142 / 1774 Hz and 210.0 / 230.5 / 171.5 Hz at tt / slow /
-       fast, peaking at most 0.62 dB (schematic, filter bench, clean-clone
-       CI run of commit d06830a).
+     - Met. With the fixed C2 plate 5 % smaller (design notes 56) and the
+       start hold of design notes 59: 196.0 / 204.3 / 193.7 kHz,
+       19.04 / 21.13 / 17.94 kHz, 1999 / 2228 / 1845 Hz and
+       218.0 / 239.4 / 178.8 Hz at tt / slow / fast, peaking at most
+       0.62 dB (schematic, filter bench, clean-clone CI run of commit
+       782dc30).
    * - R17
      - The table said that the top bench reads both power-down entries, but
        it read only the re-entry.
@@ -274,14 +275,17 @@ The table lists every finding with its covering run and its result so far.
        spike that the bench resolves since design notes 74) and settled
        within four periods of its cutoff at tt, slow and fast; fsel 0
        settled 1615, 2165 and 2056 us after release with at most 0.215 mV
-       of end drift (extracted array, the README's CI run).
+       of end drift (extracted array, clean-clone CI run of commit
+       782dc30).
    * - R25
      - fsel stepped from 2 to 3 while running pulls the output 245 mV low.
      - serious
      - fsel is latched on the always-on supply while ``pd`` is high, so a
        change during operation waits for the next power-down.
      - ``fsel_change`` (rows ``fsel_held``, ``fsel_change``)
-     - See the README's CI run.
+     - fsel 3 held at tt, slow and fast, the sine within 0.010 mV of the
+       period before (extracted array, clean-clone CI run of commit
+       782dc30).
    * - R26
      - The top bench's settled period shares half its span with the only
        candidate first period, and drift after 56 us is invisible.
@@ -289,8 +293,10 @@ The table lists every finding with its covering run and its result so far.
      - The analog path under the RTL's select sequence runs three periods
        past the reference period and compares the two amplitudes.
      - ``analog_path`` (row ``reference_settled``)
-     - +0.0005, +0.0007 and +0.0001 % at tt, slow and fast before the
-       changes of R24 and R25 (design notes 58).
+     - +0.0008, +0.0013 and +0.0004 % at tt, slow and fast (agreement
+       bench, extracted array, clean-clone CI run of commit 782dc30);
+       +0.0005, +0.0007 and +0.0001 % before the changes of R24 and R25
+       (design notes 58).
    * - R27
      - A top run holds 3 GB and a filter run 4.2 GB, and eight jobs ran the
        machine out of memory.
@@ -302,4 +308,6 @@ The table lists every finding with its covering run and its result so far.
        holds 2.75 GB, so a top run (3.2 GB) is the largest, and the other
        transistor benches solve on KLU (design notes 73).
      - ``.ci/run``
-     - See the README's CI run.
+     - -j 5 from 23565 MiB available on 8 cores; 85 minutes 59 seconds and
+       296 CPU-minutes of user time, nothing else running (clean-clone CI
+       run of commit 782dc30).

@@ -16,7 +16,7 @@ Riesine is a sine-stimulus macro for the cell-impedance spectroscopy of an autom
 
 ## 1. Results
 
-The table below gives the state of every row of the specification and of the project's own rows. The string and switch array is drawn (`doc/riesine_array.png`), and every bench of `signoff/riesine.toml` that holds the array simulates its capacitance-extracted netlist, while the other blocks are schematic. The figures come from two clean-clone runs of `.ci/run` (empty HOME, CI=true, 8 cores, -j 5 chosen from the memory available), both ending SIGNOFF PASS on `signoff/riesine.toml` (26 of 26 rows, 3 of 3 faults caught) and on `signoff/riesine_array.toml`. The run on commit 9f2773e, the state committed here, took 104 minutes 57 seconds of wall time and 373 CPU-minutes of user time (4.5 of system); two wake runs of design notes 74 ran beside it for its first 30 minutes and slowed its top runs by about a third. The run on commit 9f44a40, with nothing beside it, took 79 minutes 36 seconds and 281 CPU-minutes (3.8 of system). The two runs read every figure to the last printed digit except the wake rows, which are from the 9f2773e run, since its wake bench resolves the fast corner's spike (design notes 73 and 74).
+The table below gives the state of every row of the specification and of the project's own rows. The string and switch array is drawn (`doc/riesine_array.png`), and every bench of `signoff/riesine.toml` that holds the array simulates its capacitance-extracted netlist, while the other blocks are schematic. The figures come from the clean-clone run of `.ci/run` on commit 782dc30 (empty HOME, CI=true, 8 cores, -j 5 chosen from the memory available, nothing else running), which ended SIGNOFF PASS on `signoff/riesine.toml` (26 of 26 rows, 3 of 3 faults caught) and on `signoff/riesine_array.toml`, and took 85 minutes 59 seconds of wall time and 296 CPU-minutes of user time (4.0 of system). Its circuits, benches and scripts are those of the earlier runs on commits 9f44a40 (79 minutes 36 seconds) and 9f2773e (design notes 74 and 76).
 
 | Row | Limit | Result | Source, bench and corners | State |
 |---|---|---|---|---|
@@ -32,7 +32,7 @@ The table below gives the state of every row of the specification and of the pro
 | filter_stability | at most 1.0 dB | 0.29 (tt), 0.29 (slow), 0.62 (fast) | schematic, filter | met |
 | cutoff_200hz (stretch) | 150 to 250 Hz | 218.0 (tt), 239.4 (slow), 178.8 (fast) | schematic, filter | met |
 | sfdr, sfdr_stretch (stretch) | at least 50 dB, 60 dB | 61.31 to 62.73 dB over 30 samples (tt) | model from the extracted array and schematic blocks, model_sfdr, tt, 30 samples | met, met |
-| model_agreement | within 2 % | -0.075 (tt), +0.059 (slow), -0.041 (fast) | model against the extracted array and schematic blocks, agreement, tt slow fast | met |
+| model_agreement | within 2 % | -0.075 (tt), +0.059 (slow), -0.040 (fast) | model against the extracted array and schematic blocks, agreement, tt slow fast | met |
 | logic_bench | 0 failures | 0 | logic (Icarus, RTL, mapped netlist and the model, OpenSTA limits) | met |
 | flow_setup_slack, flow_hold_slack, flow_route | at least 0 ns, 0 violations | 156.647 ns, 0.216 ns, 0 | stock OpenROAD flow, flow, slow and fast Liberty | met |
 | token_errors (project) | 0 clocks | 0 of 277 at tt, slow and fast | extracted array, top | met |
@@ -42,7 +42,7 @@ The table below gives the state of every row of the specification and of the pro
 | wake_settle_200khz, _20khz, _2khz, _200hz (project) | 20, 200, 2000, 20000 us | 12.1 / 14.9 / 10.6, 40.4 / 41.6 / 38.5, 709 / 698 / 702, 1615 / 2165 / 2056 us | extracted array, wake, fsel 3, 2, 1, 0 | met |
 | fsel_held, fsel_change (project) | fsel 3 held, within 5 mV | 3 held; +0.007 / +0.010 / +0.004 mV | extracted array, fsel_change | met |
 
-In the wake bench of the 9f2773e run (extracted array), which holds tap 16 and runs 40 us at fsel 3, 300 us at fsel 2, 3 ms at fsel 1 and 6 ms at fsel 0 after release; its start hold opened 9.1 / 10.8 / 7.3 us, 18.0 / 21.0 / 15.0 us, 265 / 318 / 212 us and 1612 / 2161 / 1004 us after release at fsel 3 to 0 at tt / slow / fast (design notes 59 and 65). The drawn array passes DRC (KLayout and Magic), LVS and extraction and reads a tap error of -0.0545 % (3 sigma, 30 samples, extracted) in `signoff run signoff/riesine_array.toml`. The filter settings read 196.0 / 204.3 / 193.7 kHz, 19.04 / 21.13 / 17.94 kHz, 1.999 / 2.228 / 1.845 kHz and 218.0 / 239.4 / 178.8 Hz at tt / slow / fast (schematic, filter bench of both runs). The frequency is read by a sine fit over the settled span (design notes 54). The top bench compares every select line and the slope with the RTL after each clock, and the `token_errors` row fails a corner where any clock differs. One top run took 58.2, 66.1 and 61.4 CPU-minutes of analysis at tt, slow and fast in the 9f44a40 run (75.3, 86.5 and 80.5 in the 9f2773e run), against the 40 that the top-bench budget asks for (pending, `top_runtime`). In both runs the buffer compensation fault was caught by `buffer_stability` (24.3 to 26.4 degrees), the string fault `array_tap_spacing` by `sfdr` (34.1 to 34.4 dB over the 30 samples) and the RTL fault `logic_step_halved` by `logic_bench` (59 failures), and the array's tap fault by LVS in `signoff/riesine_array.toml`. `make model-compare` read 58.5 dB of SFDR on transistors at tt against the model's 62.2 dB (design notes 71).
+The wake bench of that run (extracted array) holds tap 16 and runs 40 us at fsel 3, 300 us at fsel 2, 3 ms at fsel 1 and 6 ms at fsel 0 after release; its start hold opened 9.1 / 10.8 / 7.3 us, 18.0 / 21.0 / 15.0 us, 265 / 318 / 212 us and 1612 / 2161 / 1004 us after release at fsel 3 to 0 at tt / slow / fast (design notes 59 and 65). The drawn array passes DRC (KLayout and Magic), LVS and extraction and reads a tap error of -0.0545 % (3 sigma, 30 samples, extracted) in `signoff run signoff/riesine_array.toml`. The filter settings read 196.0 / 204.3 / 193.7 kHz, 19.04 / 21.13 / 17.94 kHz, 1.999 / 2.228 / 1.845 kHz and 218.0 / 239.4 / 178.8 Hz at tt / slow / fast (schematic, filter bench of that run). The frequency is read by a sine fit over the settled span (design notes 54). The top bench compares every select line and the slope with the RTL after each clock, and the `token_errors` row fails a corner where any clock differs. One top run took 61.4, 70.4 and 64.9 CPU-minutes of analysis at tt, slow and fast in that run (58.2, 66.1 and 61.4 in the 9f44a40 run), against the 40 that the top-bench budget asks for (pending, `top_runtime`). In that run the buffer compensation fault was caught by `buffer_stability` (24.3 to 26.4 degrees), the string fault `array_tap_spacing` by `sfdr` (34.1 to 34.4 dB over the 30 samples) and the RTL fault `logic_step_halved` by `logic_bench` (59 failures), and the array's tap fault by LVS in `signoff/riesine_array.toml`. `make model-compare` read 58.5 dB of SFDR on transistors at tt against the model's 62.2 dB (design notes 71).
 
 ## 2. Pins and settings
 
@@ -58,7 +58,7 @@ The macro has the pins below.
 | refh, refl | analog input | string ends, 1.0 V and 0.8 V |
 | ibias | analog input | 1 uA into an NMOS diode |
 | sine | analog output | 0.9 V +- 100 mV into 20 kOhm parallel 100 pF to 0.9 V; high impedance in power-down and until the filter's start hold opens |
-| cosine | output | high while the sine rises; it rises when the logic leaves reset, three clocks after `pd` falls, and stays high through the 64-clock wait, so its first valid edge is its first fall, 64 + 15 M clocks later (21.25 us after release at div 0, top bench, tt) |
+| cosine | output | high while the sine rises; it rises when the logic leaves reset, three clocks after `pd` falls, and stays high through the 64-clock wait, so its first valid edge is its first fall, 64 + 15 M clocks after it rises (19.25 us after release at div 0, top bench at tt, slow and fast, clean-clone CI run of 782dc30) |
 
 The cosine lag is about half a step plus the phase of the filter and buffer at the output frequency, so it depends on the setting. The table below gives the recommended `fsel` for each `div` code, the lowest cutoff whose lag stays within 8 to 35 degrees at tt, slow and fast, with its attenuation and lag (schematic, `make lag-table` on commit 9cbced6's netlists, which runs `signoff sim benches/lag.toml lag` at the three corners). At fsel 3 and div 0 the method reads 24.85, 23.02 and 26.69 degrees against the top bench's 24.4, 22.9 and 25.9. Five codes have no setting inside the window at every corner.
 
@@ -90,7 +90,7 @@ The project needs ngspice, Yosys, OpenROAD with OpenSTA, Icarus Verilog, Magic, 
 | `make top` | the main job: the whole circuit at 39.06 kHz at the typical corner (`signoff sim signoff/riesine.toml top --corner tt`), printing its figures and plotting sine, cosine and supply current to `build/top_tt.png` |
 | `make test` | the tests: measurement code, the logic testbench on RTL and mapped netlist, the logic around the real-number model, and the netlist converter |
 
-`.ci/run` runs the tests, builds everything from source (`make all`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. A top run holds about 3.2 GB, the largest run, so before each configuration `.ci/run` reads MemAvailable and passes `signoff run` one job for each 3.5 GB available, never more than five (seven jobs made the top runs about a third slower, design notes 67 and 73), never more than `nproc` and at least one, and prints what it read and chose. Nothing heavy should run beside CI. One top-bench run takes 58 to 66 CPU-minutes (bounded at 200 by the configuration). `.ci/run` ends, also when a step fails, with its wall time and the user and system CPU time of everything it ran. `make top` builds the logic and the array layout that it simulates before it starts. Five make targets run outside CI: `make logic-qualify` runs the logic alone against its RTL at the three corners, `make crossings` runs the block benches at the corner crossings, `make lag-table` writes the recommended setting for each `div` code (section 2), `make model-compare` runs 21 periods of the analog path on transistors at tt and prints their SFDR beside the model's, and `make array-plot` draws `doc/riesine_array.png` from the built layout. `python3 -m riesine_tools.plot_datasheet build/signoff/riesine RUN_NAME` writes the datasheet's other plots from a sign-off run.
+`.ci/run` runs the tests, builds everything from source (`make all`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. A top run holds about 3.2 GB, the largest run, so before each configuration `.ci/run` reads MemAvailable and passes `signoff run` one job for each 3.5 GB available, never more than five (seven jobs made the top runs about a third slower, design notes 67 and 73), never more than `nproc` and at least one, and prints what it read and chose. Nothing heavy should run beside CI. One top-bench run takes 58 to 71 CPU-minutes (bounded at 200 by the configuration). `.ci/run` ends, also when a step fails, with its wall time and the user and system CPU time of everything it ran. `make top` builds the logic and the array layout that it simulates before it starts. Five make targets run outside CI: `make logic-qualify` runs the logic alone against its RTL at the three corners, `make crossings` runs the block benches at the corner crossings, `make lag-table` writes the recommended setting for each `div` code (section 2), `make model-compare` runs 21 periods of the analog path on transistors at tt and prints their SFDR beside the model's, and `make array-plot` draws `doc/riesine_array.png` from the built layout. `python3 -m riesine_tools.plot_datasheet build/signoff/riesine RUN_NAME` writes the datasheet's other plots from a sign-off run.
 
 ## 4. Sign-off
 

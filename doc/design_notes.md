@@ -742,3 +742,7 @@ Wake bench (tap 16 held, excursion of `sine` from the held tap after release, th
 | ff_passives_high | +22.6 mV, 11.4 us | +16.6 mV, 46.6 us | +20.3 mV, 780 us | +16.0 mV, 2698 us |
 
 Every excursion stays within the 25 mV of `wake_excursion` (the closest is fsel 3 at ff_passives_high, 2.4 mV inside), every settling time within its setting's bound (20, 200, 2000 and 20000 us), and the drift over the last fifth of the run within 0.5 mV (0.30 mV at ff_hot_low, fsel 0, the largest). The logic-alone bench counted right at every crossing in 774 to 990 CPU-seconds (8 runs shared the 8 cores). These are schematic figures; CI reads the wake rows on the extracted array at tt, slow and fast.
+
+## 78. Clean-clone CI run of commit 782dc30
+
+`.ci/run` on a clean clone of commit 782dc30 (empty HOME, CI=true, 8 cores, -j 5 from 23565 MiB available, nothing else running on the machine) ended SIGNOFF PASS on `signoff/riesine.toml` (26 of 26 rows, 3 of 3 faults caught) and on `signoff/riesine_array.toml`, in 85 minutes 59 seconds of wall time and 296 CPU-minutes of user time (4.0 of system). The tests and the build took about 8 minutes, the specification rows 4247 s and the faults 735 s after them. The top runs took 3686, 4224 and 3891 s of analysis at tt, slow and fast (3491, 3965 and 3682 s in the 9f44a40 run of section 74), and read the same top figures as that run. Every figure of the README's table was read from this run's `report.json`, `spec/values.csv` and run logs. The wall time leaves about 34 minutes to the platform's 120-minute limit on a machine of this speed; on a 2-core machine the 296 CPU-minutes alone would take about 150 minutes.
