@@ -11,6 +11,7 @@ module riesine_logic_tb;
   localparam int  SETTLE = 64;
   localparam real PERIOD = 200.0;
   localparam int  SEED   = 20240611;
+  localparam int  MESSAGE_LIMIT = 40;
 
   logic        clk = 1'b0;
   logic        rst = 1'b0;
@@ -23,28 +24,7 @@ module riesine_logic_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // ----------------------------------------------------------------------------
-  // Helpers
-  // ----------------------------------------------------------------------------
-
-  function automatic int ratio(input logic [3:0] code);
-    return 1 << ((code > 13 ? 13 : code) + 1);
-  endfunction
-
-  function automatic int position(input logic [32:0] ring);
-    for (int k = 0; k < TAPS; k++)
-      if (ring[k]) return k;
-    return -1;
-  endfunction
-
-  // Icarus gets $isunknown wrong on a concatenation, so reduce with XOR
-  function automatic bit unknown(input logic [66:0] value);
-    return (^value) === 1'bx;
-  endfunction
-
-  function automatic logic [32:0] tap(input int k);
-    return 33'(1) << k;
-  endfunction
+  `include "tb_common.svh"
 
   // ----------------------------------------------------------------------------
   // Monitor
@@ -71,12 +51,6 @@ module riesine_logic_tb;
   int cadence_errors;
   int slope_errors;
   int reset_errors;
-  int messages;
-
-  task automatic note(input string text);
-    if (messages < 40) $display("  %0t ns: %s", $time, text);
-    messages++;
-  endtask
 
   always @(posedge clk) begin
     div_history[2] <= div_history[1];
@@ -153,43 +127,6 @@ module riesine_logic_tb;
     return xz_errors + onehot_errors + move_errors + cadence_errors + slope_errors
          + reset_errors;
   endfunction
-
-  // ----------------------------------------------------------------------------
-  // Test bookkeeping
-  // ----------------------------------------------------------------------------
-
-  logic [32:0] forced_sel;
-
-  int    passed;
-  int    failed;
-  int    test_errors;
-  int    errors_at_start;
-  string test_name;
-
-  task automatic begin_test(input string name);
-    test_name       = name;
-    test_errors     = 0;
-    errors_at_start = monitor_errors();
-  endtask
-
-  task automatic check(input bit ok, input string text);
-    if (!ok) begin
-      test_errors++;
-      note({test_name, ": ", text});
-    end
-  endtask
-
-  task automatic end_test();
-    int total;
-    total = test_errors + monitor_errors() - errors_at_start;
-    if (total == 0) begin
-      passed++;
-      $display("PASS %s", test_name);
-    end else begin
-      failed++;
-      $display("FAIL %s (%0d errors)", test_name, total);
-    end
-  endtask
 
   // ----------------------------------------------------------------------------
   // Stimulus tasks

@@ -16,6 +16,7 @@ module riesine_model_tb;
   localparam real MAX_LAG   = 40.0;
   localparam real CENTRE    = 0.9;
   localparam real DAC_MATCH = 10.0e-6;
+  localparam int  MESSAGE_LIMIT = 60;
 
   logic       clk  = 1'b0;
   logic       pd   = 1'bx;
@@ -28,13 +29,7 @@ module riesine_model_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // ----------------------------------------------------------------------------
-  // Helpers
-  // ----------------------------------------------------------------------------
-
-  function automatic int ratio(input logic [3:0] code);
-    return 1 << ((code > 13 ? 13 : code) + 1);
-  endfunction
+  `include "tb_common.svh"
 
   // Lowest cutoff recommended for each div code
   function automatic logic [1:0] setting(input logic [3:0] code);
@@ -42,21 +37,6 @@ module riesine_model_tb;
     if (code <= 5) return 2'd2;
     if (code <= 9) return 2'd1;
     return 2'd0;
-  endfunction
-
-  function automatic int position(input logic [32:0] ring);
-    for (int k = 0; k < TAPS; k++)
-      if (ring[k]) return k;
-    return -1;
-  endfunction
-
-  // Icarus gets $isunknown wrong on a concatenation, so reduce with XOR
-  function automatic bit unknown(input logic [67:0] value);
-    return (^value) === 1'bx;
-  endfunction
-
-  function automatic logic [32:0] tap(input int k);
-    return 33'(1) << k;
   endfunction
 
   function automatic int clocks(input realtime span);
@@ -70,12 +50,6 @@ module riesine_model_tb;
   bit checking;
   int unknown_errors;
   int nan_errors;
-  int messages;
-
-  task automatic note(input string text);
-    if (messages < 60) $display("  %0t ns: %s", $time, text);
-    messages++;
-  endtask
 
   always @(cosine or dut.ring.sel or dut.ring.sel_n or dut.ring.slope)
     if (checking && unknown({cosine, dut.ring.sel, dut.ring.sel_n, dut.ring.slope})) begin
@@ -225,42 +199,11 @@ module riesine_model_tb;
       end
     end
 
-  // ----------------------------------------------------------------------------
-  // Test bookkeeping
-  // ----------------------------------------------------------------------------
-
-  logic [32:0] forced_sel;
-
-  int    passed;
-  int    failed;
-  int    test_errors;
-  int    errors_at_start;
-  string test_name;
-
-  task automatic begin_test(input string name);
-    test_name       = name;
-    test_errors     = 0;
-    errors_at_start = walk_errors;
-  endtask
-
-  task automatic check(input bit ok, input string text);
-    if (!ok) begin
-      test_errors++;
-      note({test_name, ": ", text});
-    end
-  endtask
-
-  task automatic end_test();
-    int total;
-    total = test_errors + walk_errors - errors_at_start;
-    if (total == 0) begin
-      passed++;
-      $display("PASS %s", test_name);
-    end else begin
-      failed++;
-      $display("FAIL %s (%0d errors)", test_name, total);
-    end
-  endtask
+  // The walk monitor's errors count against each test. Unknown outputs and a
+  // NaN sine are counted over the whole run and checked by a test of their own.
+  function automatic int monitor_errors();
+    return walk_errors;
+  endfunction
 
   // ----------------------------------------------------------------------------
   // Stimulus tasks

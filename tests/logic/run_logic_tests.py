@@ -17,9 +17,10 @@ from riesine_tools.netlist import subckt_lines  # noqa: E402
 BUILD = os.path.join(ROOT, "build", "logic")
 SIM = os.path.join(BUILD, "sim")
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd")
-BENCH = os.path.join(ROOT, "tests", "logic", "riesine_logic_tb.sv")
+BENCH_DIR = os.path.join(ROOT, "tests", "logic")  # holds tb_common.svh
+BENCH = os.path.join(BENCH_DIR, "riesine_logic_tb.sv")
 RTL = os.path.join(ROOT, "rtl", "riesine_logic.sv")
-MODEL_BENCH = os.path.join(ROOT, "tests", "logic", "riesine_model_tb.sv")
+MODEL_BENCH = os.path.join(BENCH_DIR, "riesine_model_tb.sv")
 MODEL = os.path.join(ROOT, "rtl", "riesine_model.sv")
 NETLIST = os.path.join(BUILD, "riesine_logic.v")
 SYNTHESISED = os.path.join(BUILD, "riesine_logic_synth.v")
@@ -63,7 +64,7 @@ def run(command, log):
 
 def simulate(tally, label, sources, defines):
     image = os.path.join(SIM, f"{label}.vvp")
-    compiled = run(["iverilog", "-g2012", *defines, "-o", image, *sources],
+    compiled = run(["iverilog", "-g2012", "-I", BENCH_DIR, *defines, "-o", image, *sources],
                    os.path.join(SIM, f"{label}_compile.log"))
     if compiled.returncode != 0:
         tally.fail(f"{label}: compile failed, see build/logic/sim/{label}_compile.log")
