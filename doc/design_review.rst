@@ -180,7 +180,7 @@ The table lists every finding with its covering run and its result so far.
        19.04 / 21.13 / 17.94 kHz, 1999 / 2228 / 1845 Hz and
        218.0 / 239.4 / 178.8 Hz at tt / slow / fast, peaking at most
        0.62 dB (schematic, filter bench, clean-clone CI run of commit
-       782dc30).
+       b01627c).
    * - R17
      - The table said that the top bench reads both power-down entries, but
        it read only the re-entry.
@@ -276,7 +276,7 @@ The table lists every finding with its covering run and its result so far.
        within four periods of its cutoff at tt, slow and fast; fsel 0
        settled 1615, 2165 and 2056 us after release with at most 0.215 mV
        of end drift (extracted array, clean-clone CI run of commit
-       782dc30).
+       b01627c).
    * - R25
      - fsel stepped from 2 to 3 while running pulls the output 245 mV low.
      - serious
@@ -285,7 +285,7 @@ The table lists every finding with its covering run and its result so far.
      - ``fsel_change`` (rows ``fsel_held``, ``fsel_change``)
      - fsel 3 held at tt, slow and fast, the sine within 0.010 mV of the
        period before (extracted array, clean-clone CI run of commit
-       782dc30).
+       b01627c).
    * - R26
      - The top bench's settled period shares half its span with the only
        candidate first period, and drift after 56 us is invisible.
@@ -294,7 +294,7 @@ The table lists every finding with its covering run and its result so far.
        past the reference period and compares the two amplitudes.
      - ``analog_path`` (row ``reference_settled``)
      - +0.0008, +0.0013 and +0.0004 % at tt, slow and fast (agreement
-       bench, extracted array, clean-clone CI run of commit 782dc30);
+       bench, extracted array, clean-clone CI run of commit b01627c);
        +0.0005, +0.0007 and +0.0001 % before the changes of R24 and R25
        (design notes 58).
    * - R27
@@ -308,6 +308,6 @@ The table lists every finding with its covering run and its result so far.
        holds 2.75 GB, so a top run (3.2 GB) is the largest, and the other
        transistor benches solve on KLU (design notes 73).
      - ``.ci/run``
-     - -j 5 from 23565 MiB available on 8 cores; 85 minutes 59 seconds and
-       296 CPU-minutes of user time, nothing else running (clean-clone CI
-       run of commit 782dc30).
+     - -j 5 from 23548 MiB available on 8 cores; 86 minutes 13 seconds and
+       312 CPU-minutes of user time, nothing else running (clean-clone CI
+       run of commit b01627c).

@@ -16,7 +16,7 @@ Riesine is a sine-stimulus macro for the cell-impedance spectroscopy of an autom
 
 ## 1. Results
 
-The table below gives the state of every row of the specification and of the project's own rows. The string and switch array is drawn (`doc/riesine_array.png`), and every bench of `signoff/riesine.toml` that holds the array simulates its capacitance-extracted netlist, while the other blocks are schematic. The figures come from the clean-clone run of `.ci/run` on commit 782dc30 (empty HOME, CI=true, 8 cores, -j 5 chosen from the memory available, nothing else running), which ended SIGNOFF PASS on `signoff/riesine.toml` (26 of 26 rows, 3 of 3 faults caught) and on `signoff/riesine_array.toml`, and took 85 minutes 59 seconds of wall time and 296 CPU-minutes of user time (4.0 of system). Its circuits, benches and scripts are those of the earlier runs on commits 9f44a40 (79 minutes 36 seconds) and 9f2773e (design notes 74 and 76).
+The table below gives the state of every row of the specification and of the project's own rows. The string and switch array is drawn (`doc/riesine_array.png`), and every bench of `signoff/riesine.toml` that holds the array simulates its capacitance-extracted netlist, while the other blocks are schematic. The figures come from the clean-clone run of `.ci/run` on commit b01627c (empty HOME, CI=true, 8 cores, -j 5 chosen from the memory available, nothing else running), which ended SIGNOFF PASS on `signoff/riesine.toml` (26 of 26 rows, 3 of 3 faults caught) and on `signoff/riesine_array.toml`, and took 86 minutes 13 seconds of wall time and 312 CPU-minutes of user time (3.9 of system). The run on commit 782dc30, whose circuits, benches and scripts are the same and whose logic testbenches had their helpers inline, read every figure of the specification rows to the last printed digit as well (85 minutes 59 seconds, 296 CPU-minutes; design notes 78 and 79).
 
 | Row | Limit | Result | Source, bench and corners | State |
 |---|---|---|---|---|
@@ -42,7 +42,7 @@ The table below gives the state of every row of the specification and of the pro
 | wake_settle_200khz, _20khz, _2khz, _200hz (project) | 20, 200, 2000, 20000 us | 12.1 / 14.9 / 10.6, 40.4 / 41.6 / 38.5, 709 / 698 / 702, 1615 / 2165 / 2056 us | extracted array, wake, fsel 3, 2, 1, 0 | met |
 | fsel_held, fsel_change (project) | fsel 3 held, within 5 mV | 3 held; +0.007 / +0.010 / +0.004 mV | extracted array, fsel_change | met |
 
-The wake bench of that run (extracted array) holds tap 16 and runs 40 us at fsel 3, 300 us at fsel 2, 3 ms at fsel 1 and 6 ms at fsel 0 after release; its start hold opened 9.1 / 10.8 / 7.3 us, 18.0 / 21.0 / 15.0 us, 265 / 318 / 212 us and 1612 / 2161 / 1004 us after release at fsel 3 to 0 at tt / slow / fast (design notes 59 and 65). The drawn array passes DRC (KLayout and Magic), LVS and extraction and reads a tap error of -0.0545 % (3 sigma, 30 samples, extracted) in `signoff run signoff/riesine_array.toml`. The filter settings read 196.0 / 204.3 / 193.7 kHz, 19.04 / 21.13 / 17.94 kHz, 1.999 / 2.228 / 1.845 kHz and 218.0 / 239.4 / 178.8 Hz at tt / slow / fast (schematic, filter bench of that run). The frequency is read by a sine fit over the settled span (design notes 54). The top bench compares every select line and the slope with the RTL after each clock, and the `token_errors` row fails a corner where any clock differs. One top run took 61.4, 70.4 and 64.9 CPU-minutes of analysis at tt, slow and fast in that run (58.2, 66.1 and 61.4 in the 9f44a40 run), against the 40 that the top-bench budget asks for (pending, `top_runtime`). In that run the buffer compensation fault was caught by `buffer_stability` (24.3 to 26.4 degrees), the string fault `array_tap_spacing` by `sfdr` (34.1 to 34.4 dB over the 30 samples) and the RTL fault `logic_step_halved` by `logic_bench` (59 failures), and the array's tap fault by LVS in `signoff/riesine_array.toml`. `make model-compare` read 58.5 dB of SFDR on transistors at tt against the model's 62.2 dB (design notes 71).
+The wake bench of that run (extracted array) holds tap 16 and runs 40 us at fsel 3, 300 us at fsel 2, 3 ms at fsel 1 and 6 ms at fsel 0 after release; its start hold opened 9.1 / 10.8 / 7.3 us, 18.0 / 21.0 / 15.0 us, 265 / 318 / 212 us and 1612 / 2161 / 1004 us after release at fsel 3 to 0 at tt / slow / fast (design notes 59 and 65). The drawn array passes DRC (KLayout and Magic), LVS and extraction and reads a tap error of -0.0545 % (3 sigma, 30 samples, extracted) in `signoff run signoff/riesine_array.toml`. The filter settings read 196.0 / 204.3 / 193.7 kHz, 19.04 / 21.13 / 17.94 kHz, 1.999 / 2.228 / 1.845 kHz and 218.0 / 239.4 / 178.8 Hz at tt / slow / fast (schematic, filter bench of that run). The frequency is read by a sine fit over the settled span (design notes 54). The top bench compares every select line and the slope with the RTL after each clock, and the `token_errors` row fails a corner where any clock differs. One top run took 63.5, 72.4 and 67.9 CPU-minutes of analysis at tt, slow and fast in that run (61.4, 70.4 and 64.9 in the 782dc30 run), against the 40 that the top-bench budget asks for (pending, `top_runtime`). In that run the buffer compensation fault was caught by `buffer_stability` (24.3 to 26.4 degrees), the string fault `array_tap_spacing` by `sfdr` (34.1 to 34.4 dB over the 30 samples) and the RTL fault `logic_step_halved` by `logic_bench` (59 failures), and the array's tap fault by LVS in `signoff/riesine_array.toml`. `make model-compare` read 58.5 dB of SFDR on transistors at tt against the model's 62.2 dB (design notes 71).
 
 ## 2. Pins and settings
 
@@ -58,7 +58,7 @@ The macro has the pins below.
 | refh, refl | analog input | string ends, 1.0 V and 0.8 V |
 | ibias | analog input | 1 uA into an NMOS diode |
 | sine | analog output | 0.9 V +- 100 mV into 20 kOhm parallel 100 pF to 0.9 V; high impedance in power-down and until the filter's start hold opens |
-| cosine | output | high while the sine rises; it rises when the logic leaves reset, three clocks after `pd` falls, and stays high through the 64-clock wait, so its first valid edge is its first fall, 64 + 15 M clocks after it rises (19.25 us after release at div 0, top bench at tt, slow and fast, clean-clone CI run of 782dc30) |
+| cosine | output | high while the sine rises; it rises when the logic leaves reset, three clocks after `pd` falls, and stays high through the 64-clock wait, so its first valid edge is its first fall, 64 + 15 M clocks after it rises (19.25 us after release at div 0, top bench at tt, slow and fast, clean-clone CI run of b01627c) |
 
 The cosine lag is about half a step plus the phase of the filter and buffer at the output frequency, so it depends on the setting. The table below gives the recommended `fsel` for each `div` code, the lowest cutoff whose lag stays within 8 to 35 degrees at tt, slow and fast, with its attenuation and lag (schematic, `make lag-table` on commit 9cbced6's netlists, which runs `signoff sim benches/lag.toml lag` at the three corners). At fsel 3 and div 0 the method reads 24.85, 23.02 and 26.69 degrees against the top bench's 24.4, 22.9 and 25.9. Five codes have no setting inside the window at every corner.
 
@@ -90,7 +90,7 @@ The project needs ngspice, Yosys, OpenROAD with OpenSTA, Icarus Verilog, Magic, 
 | `make top` | the main job: the whole circuit at 39.06 kHz at the typical corner (`signoff sim signoff/riesine.toml top --corner tt`), printing its figures and plotting sine, cosine and supply current to `build/top_tt.png` |
 | `make test` | the tests: measurement code, the logic testbench on RTL and mapped netlist, the logic around the real-number model, and the netlist converter |
 
-`.ci/run` runs the tests, builds everything from source (`make all`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. A top run holds about 3.2 GB, the largest run, so before each configuration `.ci/run` reads MemAvailable and passes `signoff run` one job for each 3.5 GB available, never more than five (seven jobs made the top runs about a third slower, design notes 67 and 73), never more than `nproc` and at least one, and prints what it read and chose. Nothing heavy should run beside CI. One top-bench run takes 58 to 71 CPU-minutes (bounded at 200 by the configuration). `.ci/run` ends, also when a step fails, with its wall time and the user and system CPU time of everything it ran. `make top` builds the logic and the array layout that it simulates before it starts. Five make targets run outside CI: `make logic-qualify` runs the logic alone against its RTL at the three corners, `make crossings` runs the block benches at the corner crossings, `make lag-table` writes the recommended setting for each `div` code (section 2), `make model-compare` runs 21 periods of the analog path on transistors at tt and prints their SFDR beside the model's, and `make array-plot` draws `doc/riesine_array.png` from the built layout. `python3 -m riesine_tools.plot_datasheet build/signoff/riesine RUN_NAME` writes the datasheet's other plots from a sign-off run.
+`.ci/run` runs the tests, builds everything from source (`make all`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. A top run holds about 3.2 GB, the largest run, so before each configuration `.ci/run` reads MemAvailable and passes `signoff run` one job for each 3.5 GB available, never more than five (seven jobs made the top runs about a third slower, design notes 67 and 73), never more than `nproc` and at least one, and prints what it read and chose. Nothing heavy should run beside CI. One top-bench run takes 58 to 73 CPU-minutes (bounded at 200 by the configuration). `.ci/run` ends, also when a step fails, with its wall time and the user and system CPU time of everything it ran. `make top` builds the logic and the array layout that it simulates before it starts. Five make targets run outside CI: `make logic-qualify` runs the logic alone against its RTL at the three corners, `make crossings` runs the block benches at the corner crossings, `make lag-table` writes the recommended setting for each `div` code (section 2), `make model-compare` runs 21 periods of the analog path on transistors at tt and prints their SFDR beside the model's, and `make array-plot` draws `doc/riesine_array.png` from the built layout. `python3 -m riesine_tools.plot_datasheet build/signoff/riesine RUN_NAME` writes the datasheet's other plots from a sign-off run.
 
 ## 4. Sign-off
 

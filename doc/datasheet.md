@@ -6,7 +6,7 @@ Riesine is the sine stimulus of a battery-management chip that measures cell imp
 
 A one-hot token steps up and down 33 taps of a string of 1000 res_high_po units whose taps follow a half sine between `refh` (1.0 V) and `refl` (0.8 V). One walk up and down is 64 steps, so the output frequency is 5 MHz / (64 M) with M = 2^(div+1). The selected tap drives `dac` through a transmission gate. A gm-C Butterworth biquad removes the staircase, and a two-stage Miller buffer drives the electrode, 20 kOhm parallel 100 pF to 0.9 V. The slope of the token is the cosine, so the cosine leads the sine by half a step plus the phase of the filter and buffer.
 
-The figure below shows the sine, the `dac` staircase and the cosine at 39.06 kHz after release from power-down (top bench, tt, extracted array, clean-clone CI run of commit 782dc30).
+The figure below shows the sine, the `dac` staircase and the cosine at 39.06 kHz after release from power-down (top bench, tt, extracted array, clean-clone CI run of commit b01627c).
 
 ![Sine and cosine at 39.06 kHz](riesine_top.png)
 
@@ -26,7 +26,7 @@ The macro has the pins below.
 | refh, refl | analog input | string ends, 1.0 V and 0.8 V |
 | ibias | analog input | 1 uA sourced into an NMOS diode |
 | sine | analog output | 0.9 V ± 100 mV into 20 kOhm parallel 100 pF to 0.9 V; high impedance in power-down and until about 3 us after the filter's start hold opens |
-| cosine | output | high while the sine rises; it rises three clocks after `pd` falls and stays high through the 64-clock wait, so its first valid edge is its first fall, 64 + 15 M clocks after it rises (19.25 us after release at div 0, top bench at tt, slow and fast, clean-clone CI run of commit 782dc30) |
+| cosine | output | high while the sine rises; it rises three clocks after `pd` falls and stays high through the 64-clock wait, so its first valid edge is its first fall, 64 + 15 M clocks after it rises (19.25 us after release at div 0, top bench at tt, slow and fast, clean-clone CI run of commit b01627c) |
 
 ## 3. Electrical Characteristics
 
@@ -53,7 +53,7 @@ The SFDR row is judged over 30 mismatch samples at tt, so its minimum and maximu
 
 While `pd` is high the string is open at `refh`, the bias mirror is off with every mirror gate on its rail, the buffer output is high impedance, the logic rail is cut by its header and the cosine is held low. Three always-on flip-flops set by `pd` hold the logic in reset and the cosine low for three clocks after `pd` falls. The ring then waits on the middle tap for 64 clocks while the filter settles, so at 39.06 kHz the first period ends about 39 us after release.
 
-Each OTA holds its output on its input until its bias, its mirrors and the output flip of the selected setting conduct. The buffer output stays high impedance until about 3 us after that hold opens, so the electrode rests on its own 0.9 V bias meanwhile. The table below gives the wake bench's figures with tap 16 held (extracted array, clean-clone CI run of commit 782dc30).
+Each OTA holds its output on its input until its bias, its mirrors and the output flip of the selected setting conduct. The buffer output stays high impedance until about 3 us after that hold opens, so the electrode rests on its own 0.9 V bias meanwhile. The table below gives the wake bench's figures with tap 16 held (extracted array, clean-clone CI run of commit b01627c).
 
 | fsel | Hold opens after release (us) | Excursion from the held tap (mV) | Settled within 1 mV (us) |
 |---|---|---|---|
@@ -66,7 +66,7 @@ The figures are at tt / slow / fast. The power-down current is read at the fast 
 
 ## 5. Filter Settings
 
-The biquad's capacitor banks nest, so the 200 kHz setting uses the fixed plates alone and each lower setting adds banks, with C1 twice C2 in every bank. The 200 kHz setting has its own fast path in each OTA. The table below gives the cutoffs with each biquad driving the output buffer and the electrode load (schematic, filter bench of the clean-clone CI run of commit 782dc30).
+The biquad's capacitor banks nest, so the 200 kHz setting uses the fixed plates alone and each lower setting adds banks, with C1 twice C2 in every bank. The 200 kHz setting has its own fast path in each OTA. The table below gives the cutoffs with each biquad driving the output buffer and the electrode load (schematic, filter bench of the clean-clone CI run of commit b01627c).
 
 | fsel | Cutoff | Transconductance | C1, C2 | Cutoff at tt, slow, fast |
 |---|---|---|---|---|
@@ -123,7 +123,7 @@ The table below lists the parameters that the model's command benches extract at
 
 The other settings keep their designed cutoff and Q, and the start hold times keep the wake bench's typical figures, because no block run of the model measures them. ω0 and Q are chosen so that the biquad's response at 39.06 kHz is exact, so the model's response between 100 kHz and 1 MHz is second order, not the circuit's.
 
-The figure below shows the model's spectrum at tt for the first mismatch sample of the model_sfdr bench in the clean-clone CI run of commit 782dc30 (model, parameters from the extracted array and schematic blocks). The worst spur is the staircase image at 63 f, with the third harmonic from the tap delays next.
+The figure below shows the model's spectrum at tt for the first mismatch sample of the model_sfdr bench in the clean-clone CI run of commit b01627c (model, parameters from the extracted array and schematic blocks). The worst spur is the staircase image at 63 f, with the third harmonic from the tap delays next.
 
 ![Model spectrum](riesine_spectrum.png)
 
@@ -159,4 +159,4 @@ The table below lists the views of the macro.
 
 Each row of the specification is printed by one testbench of `signoff/riesine.toml` at the corners of section 3, and `signoff run` judges it. The offset, tap and SFDR rows use 30 fixed-seed mismatch samples at the typical corner, the offset row at -40, 27 and 125 C. The top testbench runs the whole circuit with the logic as kit cells and real clock edges, from power-down on a dead logic rail (8 us at the fast corner, 2 us elsewhere) through the 64-clock wait and two output periods. The testbench compares every select line and the slope with the RTL after each clock and prints the count of differing clocks as `token_errors`, which a row of the project's own holds at 0 at every corner.
 
-Every figure of sections 3 to 8 but the model's parameter table comes from the clean-clone CI run of commit 782dc30 (`.ci/run`, SIGNOFF PASS on both configurations, 85 minutes 59 seconds on 8 cores with five jobs), and so do the plots. Its circuits, benches and scripts are those of the earlier runs on commits 9f44a40 and 9f2773e.
+Every figure of sections 3 to 8 but the model's parameter table comes from the clean-clone CI run of commit b01627c (`.ci/run`, SIGNOFF PASS on both configurations, 86 minutes 13 seconds on 8 cores with five jobs), and so do the plots. Its circuits, benches and scripts are those of the earlier runs on commits 9f44a40 and 9f2773e.

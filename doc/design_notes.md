@@ -746,3 +746,7 @@ Every excursion stays within the 25 mV of `wake_excursion` (the closest is fsel 
 ## 78. Clean-clone CI run of commit 782dc30
 
 `.ci/run` on a clean clone of commit 782dc30 (empty HOME, CI=true, 8 cores, -j 5 from 23565 MiB available, nothing else running on the machine) ended SIGNOFF PASS on `signoff/riesine.toml` (26 of 26 rows, 3 of 3 faults caught) and on `signoff/riesine_array.toml`, in 85 minutes 59 seconds of wall time and 296 CPU-minutes of user time (4.0 of system). The tests and the build took about 8 minutes, the specification rows 4247 s and the faults 735 s after them. The top runs took 3686, 4224 and 3891 s of analysis at tt, slow and fast (3491, 3965 and 3682 s in the 9f44a40 run of section 74), and read the same top figures as that run. Every figure of the README's table was read from this run's `report.json`, `spec/values.csv` and run logs. The wall time leaves about 34 minutes to the platform's 120-minute limit on a machine of this speed; on a 2-core machine the 296 CPU-minutes alone would take about 150 minutes.
+
+## 79. Clean-clone CI run of commit b01627c
+
+The logic and model testbenches now take their helpers and test bookkeeping from `tests/logic/tb_common.svh`, which each includes; `make logic-test` printed the same 76 results before and after, and the `logic_step_halved` patch, applied to a copy of the tree, made `run_logic_tests.py --figure` fail 58 tests with either version of the testbenches (the CI fault run reads 59 failures; the copy's count was not traced further). `.ci/run` on a clean clone of commit b01627c (empty HOME, CI=true, 8 cores, -j 5 from 23548 MiB available, nothing else running) ended SIGNOFF PASS on both configurations in 86 minutes 13 seconds and 312 CPU-minutes of user time (3.9 of system): the specification rows took 4366 s and the faults 658 s. Its `spec/values.csv` equals that of the 782dc30 run (section 78) line for line, and the faults were caught with the same figures (24.3 to 26.4 degrees, 59 failures, 34.1 to 34.4 dB). The top runs took 3809, 4342 and 4071 s of analysis at tt, slow and fast.
