@@ -750,3 +750,9 @@ Every excursion stays within the 25 mV of `wake_excursion` (the closest is fsel 
 ## 79. Clean-clone CI run of commit b01627c
 
 The logic and model testbenches now take their helpers and test bookkeeping from `tests/logic/tb_common.svh`, which each includes; `make logic-test` printed the same 76 results before and after, and the `logic_step_halved` patch, applied to a copy of the tree, made `run_logic_tests.py --figure` fail 58 tests with either version of the testbenches (the CI fault run reads 59 failures; the copy's count was not traced further). `.ci/run` on a clean clone of commit b01627c (empty HOME, CI=true, 8 cores, -j 5 from 23548 MiB available, nothing else running) ended SIGNOFF PASS on both configurations in 86 minutes 13 seconds and 312 CPU-minutes of user time (3.9 of system): the specification rows took 4366 s and the faults 658 s. Its `spec/values.csv` equals that of the 782dc30 run (section 78) line for line, and the faults were caught with the same figures (24.3 to 26.4 degrees, 59 failures, 34.1 to 34.4 dB). The top runs took 3809, 4342 and 4071 s of analysis at tt, slow and fast.
+
+## 80. The cosine's first edge in the pin table
+
+The README's pin table gave the cosine's first valid edge as 21.25 us after release at div 0. That figure is the top bench's time of the first fall, and the bench releases `pd` at 2 us at tt, so the fall comes 19.25 us after release (64 + 15 M clocks after the cosine rises, three clocks after release). The README and datasheet pin tables now give 19.25 us, read from the top runs of the b01627c run at tt, slow and fast (at fast the bench releases at 8 us and the fall is at 27.25 us).
+
+The fast top run of the b01627c run, the corner closest to failing for lag and wake-up, was looked at with `riesine_tools.plot_top`: `sine` holds 0.9 V through the 8 us of power-down, dips about 7 mV at release and shows the buffer-opening spike of about +18 mV about 9.5 us after release, then swings from 0.80 to 1.00 V with the `dac` staircase leading; the cosine falls at 27.25 us and toggles at about 40 and 53 us; at re-entry (64 us) `sine` follows `dac` down to about 0.84 V and returns to 0.9 V over about 6 us (the step of section 64, not repaired); the logic rail falls to about 0.34 V by 76 us; the supply spikes to about 490 uA at release, runs at 30 to 50 uA while the filter is held and 80 to 120 uA with clock ripple in operation. `token_errors` read 0 of 277 clocks at tt, slow and fast.
