@@ -311,3 +311,11 @@ The table lists every finding with its covering run and its result so far.
      - -j 5 from 23548 MiB available on 8 cores; 86 minutes 13 seconds and
        312 CPU-minutes of user time, nothing else running (clean-clone CI
        run of commit b01627c).
+   * - R28
+     - ``pd`` low while vdd rises leaves the cutoff setting and the logic's
+       reset undefined.
+     - serious
+     - Both pin tables and datasheet section 4 require ``pd`` high until vdd
+       is in range.
+     - none; no bench ramps vdd
+     - Not simulated.

@@ -24,13 +24,13 @@ The table below gives the state of every row of the specification and of the pro
 | sine_amplitude | 190 to 210 mV | 200.3 (tt), 200.8 (slow), 201.0 (fast) | extracted array, top, tt slow fast | met |
 | cosine_lag | 8 to 35 deg | 24.4 (tt), 22.9 (slow), 25.9 (fast) | extracted array, top, tt slow fast | met |
 | wake_up | at most 60 us | 40.7 (tt), 40.6 (slow), 40.8 (fast) | extracted array, top, tt slow fast | met |
-| powerdown_current | at most 5 uA | 0.279 uA after 8 us of the first entry, 0.306 uA 12 us after the re-entry (fast); 0.285 and 0.319 uA 4 us earlier | extracted array, top, fast | met |
+| powerdown_current | at most 5 uA | 0.279 uA after 8 us of the first entry, 0.306 uA 12 us after the re-entry (fast); 0.285 and 0.319 uA 4 us earlier | extracted array, top, fast; standard cells from the kit's netlists, without junction areas or wiring, so their leakage and wiring load are not included | met |
 | active_power | at most 360 uW | 136.3 uW (tt) | extracted array, top, tt | met |
 | output_offset | 3 sigma within 15 mV | +11.12 / -10.95 mV at -40 C, +11.03 / -10.21 at 27 C, +12.21 / -9.17 at 125 C | extracted array, offset, tt, 30 samples at each temperature | met |
 | tap_error | 3 sigma within 0.1 % of span | -0.0545 % (tt) | extracted array, taps, 30 samples | met |
 | buffer_stability | at least 45 deg | 59.7 (tt), 66.6 (slow), 51.4 (fast) | schematic, buffer_loop | met |
 | filter_stability | at most 1.0 dB | 0.29 (tt), 0.29 (slow), 0.62 (fast) | schematic, filter | met |
-| cutoff_200hz (stretch) | 150 to 250 Hz | 218.0 (tt), 239.4 (slow), 178.8 (fast) | schematic, filter | met |
+| cutoff_200hz (stretch) | 150 to 250 Hz | 218.0 (tt), 239.4 (slow), 178.8 (fast) | schematic, filter | met at tt, slow and fast, fails at the crossings in `signoff/pending` |
 | sfdr, sfdr_stretch (stretch) | at least 50 dB, 60 dB | 61.31 to 62.73 dB over 30 samples (tt) | model from the extracted array and schematic blocks, model_sfdr, tt, 30 samples | met, met |
 | model_agreement | within 2 % | -0.075 (tt), +0.059 (slow), -0.040 (fast) | model against the extracted array and schematic blocks, agreement, tt slow fast | met |
 | logic_bench | 0 failures | 0 | logic (Icarus, RTL, mapped netlist and the model, OpenSTA limits) | met |
@@ -52,7 +52,7 @@ The macro has the pins below.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 | clk | input | 5 MHz clock |
-| pd | input | power-down, high for off |
+| pd | input | power-down, high for off; must be high while vdd rises and until vdd is within its range, because the cutoff setting and the logic's reset are taken only in power-down |
 | div[3:0] | input | divider code, output frequency 5 MHz / (64 M) with M = 2^(div+1), codes 14 and 15 act as 13; may change while running, taken at the next step |
 | fsel[1:0] | input | filter cutoff, 200 Hz x 10^fsel; taken only while `pd` is high and held while it is low, so a change during operation takes effect after the next power-down |
 | refh, refl | analog input | string ends, 1.0 V and 0.8 V |

@@ -20,7 +20,7 @@ The macro has the pins below.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, ground |
 | clk | input | 5 MHz clock |
-| pd | input | power-down, high for off |
+| pd | input | power-down, high for off; must be high while vdd rises and until vdd is within its range, because the cutoff setting and the logic's reset are taken only in power-down |
 | div[3:0] | input | divider code, M = 2^(div+1), codes 14 and 15 act as 13; may change while running and is taken at the next step |
 | fsel[1:0] | input | filter cutoff, 200 Hz × 10^fsel; taken only while `pd` is high and held while it is low, so a change during operation takes effect after the next power-down |
 | refh, refl | analog input | string ends, 1.0 V and 0.8 V |
@@ -39,7 +39,7 @@ The table below gives each characteristic at the three sign-off corners. Minimum
 | Cosine lead over the sine (div 0) | 22.9 deg | 24.4 deg | 25.9 deg | 8 to 35 deg | extracted array, top |
 | Wake-up, release to the first settled period | 40.6 us | 40.7 us | 40.8 us | at most 60 us | extracted array, top |
 | Active power | | 136.3 uW | | at most 360 uW | extracted array, top |
-| Power-down current, 125 C | | | 0.306 uA | at most 5 uA | extracted array, top (fast) |
+| Power-down current, 125 C | | | 0.306 uA | at most 5 uA | extracted array, top (fast); standard cells from the kit's netlists, without junction areas or wiring, so their leakage and wiring load are not included |
 | Output offset, 3 sigma, -40 to 125 C | | | 12.21 mV | within 15 mV | extracted array, offset, 30 samples |
 | Tap error, 3 sigma of the span | | 0.0545 % | | within 0.1 % | extracted array, taps, 30 samples |
 | Buffer phase margin | 51.4 deg | 59.7 deg | 66.6 deg | at least 45 deg | schematic, buffer_loop |
@@ -51,7 +51,7 @@ The SFDR row is judged over 30 mismatch samples at tt, so its minimum and maximu
 
 ## 4. Power-Down and Wake-Up
 
-While `pd` is high the string is open at `refh`, the bias mirror is off with every mirror gate on its rail, the buffer output is high impedance, the logic rail is cut by its header and the cosine is held low. Three always-on flip-flops set by `pd` hold the logic in reset and the cosine low for three clocks after `pd` falls. The ring then waits on the middle tap for 64 clocks while the filter settles, so at 39.06 kHz the first period ends about 39 us after release.
+While `pd` is high the string is open at `refh`, the bias mirror is off with every mirror gate on its rail, the buffer output is high impedance, the logic rail is cut by its header and the cosine is held low. `pd` must be high while vdd rises and until vdd is within its range, because the cutoff setting and the logic's reset are taken only in power-down; with `pd` low from power-up neither is defined. Three always-on flip-flops set by `pd` hold the logic in reset and the cosine low for three clocks after `pd` falls. The ring then waits on the middle tap for 64 clocks while the filter settles, so at 39.06 kHz the first period ends about 39 us after release.
 
 Each OTA holds its output on its input until its bias, its mirrors and the output flip of the selected setting conduct. The buffer output stays high impedance until about 3 us after that hold opens, so the electrode rests on its own 0.9 V bias meanwhile. The table below gives the wake bench's figures with tap 16 held (extracted array, clean-clone CI run of commit b01627c).
 
