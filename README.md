@@ -16,7 +16,7 @@ Riesine is a sine-stimulus macro for the cell-impedance spectroscopy of an autom
 
 ## 1. Results
 
-The table below gives the state of every row of the specification and of the project's own rows. The string and switch array is drawn (`doc/riesine_array.png`), and every bench of `signoff/riesine.toml` that holds the array simulates its capacitance-extracted netlist, while the other blocks are schematic. The figures come from the clean-clone run of `.ci/run` on commit b01627c (empty HOME, CI=true, 8 cores, -j 5 chosen from the memory available, nothing else running), which ended SIGNOFF PASS on `signoff/riesine.toml` (26 of 26 rows, 3 of 3 faults caught) and on `signoff/riesine_array.toml`, and took 86 minutes 13 seconds of wall time and 312 CPU-minutes of user time (3.9 of system). The run on commit 782dc30, whose circuits, benches and scripts are the same and whose logic testbenches had their helpers inline, read every figure of the specification rows to the last printed digit as well (85 minutes 59 seconds, 296 CPU-minutes; design notes 78 and 79).
+The table below gives the state of every row of the specification and of the project's own rows. The string and switch array is drawn (`doc/riesine_array.png`), and every bench of `signoff/riesine.toml` that holds the array simulates its capacitance-extracted netlist, while the other blocks are schematic. The figures come from the clean-clone run of `.ci/run` on commit b01627c (empty HOME, CI=true, 8 cores, -j 5 chosen from the memory available, nothing else running), which ended SIGNOFF PASS on `signoff/riesine.toml` (26 of 26 rows, 3 of 3 faults caught) and on `signoff/riesine_array.toml`, and took 86 minutes 13 seconds of wall time and 312 CPU-minutes of user time (3.9 of system). The run on commit 782dc30, whose circuits, benches and scripts are the same and whose logic testbenches had their helpers inline, read every figure of the specification rows to the last printed digit as well (85 minutes 59 seconds, 296 CPU-minutes; design notes 78 and 79). So did the run on commit d0bc557, which changed documents only (103 minutes 33 seconds, 393 CPU-minutes; design notes 82).
 
 | Row | Limit | Result | Source, bench and corners | State |
 |---|---|---|---|---|
@@ -90,7 +90,7 @@ The project needs ngspice, Yosys, OpenROAD with OpenSTA, Icarus Verilog, Magic, 
 | `make top` | the main job: the whole circuit at 39.06 kHz at the typical corner (`signoff sim signoff/riesine.toml top --corner tt`), printing its figures and plotting sine, cosine and supply current to `build/top_tt.png` |
 | `make test` | the tests: measurement code, the logic testbench on RTL and mapped netlist, the logic around the real-number model, and the netlist converter |
 
-`.ci/run` runs the tests, builds everything from source (`make all`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. A top run holds about 3.2 GB, the largest run, so before each configuration `.ci/run` reads MemAvailable and passes `signoff run` one job for each 3.5 GB available, never more than five (seven jobs made the top runs about a third slower, design notes 67 and 73), never more than `nproc` and at least one, and prints what it read and chose. Nothing heavy should run beside CI. One top-bench run takes 58 to 73 CPU-minutes (bounded at 200 by the configuration). `.ci/run` ends, also when a step fails, with its wall time and the user and system CPU time of everything it ran. `make top` builds the logic and the array layout that it simulates before it starts. Five make targets run outside CI: `make logic-qualify` runs the logic alone against its RTL at the three corners, `make crossings` runs the block benches at the corner crossings, `make lag-table` writes the recommended setting for each `div` code (section 2), `make model-compare` runs 21 periods of the analog path on transistors at tt and prints their SFDR beside the model's, and `make array-plot` draws `doc/riesine_array.png` from the built layout. `python3 -m riesine_tools.plot_datasheet build/signoff/riesine RUN_NAME` writes the datasheet's other plots from a sign-off run.
+`.ci/run` runs the tests, builds everything from source (`make all`), prints `signoff/pending` and runs `signoff run` on every configuration in `signoff/`. A top run holds about 3.2 GB, the largest run, so before each configuration `.ci/run` reads MemAvailable and passes `signoff run` one job for each 3.5 GB available, never more than five (seven jobs made the top runs about a third slower, design notes 67 and 73), never more than `nproc` and at least one, and prints what it read and chose. Nothing heavy should run beside CI. One top-bench run took 63.5 to 72.4 CPU-minutes in the clean-clone CI run of b01627c and 78.9 to 88.3 in that of d0bc557, whose whole run took 103 minutes 33 seconds (design notes 82); a top run is bounded at 200 by the configuration. `.ci/run` ends, also when a step fails, with its wall time and the user and system CPU time of everything it ran. `make top` builds the logic and the array layout that it simulates before it starts. Five make targets run outside CI: `make logic-qualify` runs the logic alone against its RTL at the three corners, `make crossings` runs the block benches at the corner crossings, `make lag-table` writes the recommended setting for each `div` code (section 2), `make model-compare` runs 21 periods of the analog path on transistors at tt and prints their SFDR beside the model's, and `make array-plot` draws `doc/riesine_array.png` from the built layout. `python3 -m riesine_tools.plot_datasheet build/signoff/riesine RUN_NAME` writes the datasheet's other plots from a sign-off run.
 
 ## 4. Sign-off
 

@@ -756,3 +756,13 @@ The logic and model testbenches now take their helpers and test bookkeeping from
 The README's pin table gave the cosine's first valid edge as 21.25 us after release at div 0. That figure is the top bench's time of the first fall, and the bench releases `pd` at 2 us at tt, so the fall comes 19.25 us after release (64 + 15 M clocks after the cosine rises, three clocks after release). The README and datasheet pin tables now give 19.25 us, read from the top runs of the b01627c run at tt, slow and fast (at fast the bench releases at 8 us and the fall is at 27.25 us).
 
 The fast top run of the b01627c run, the corner closest to failing for lag and wake-up, was looked at with `riesine_tools.plot_top`: `sine` holds 0.9 V through the 8 us of power-down, dips about 7 mV at release and shows the buffer-opening spike of about +18 mV about 9.5 us after release, then swings from 0.80 to 1.00 V with the `dac` staircase leading; the cosine falls at 27.25 us and toggles at about 40 and 53 us; at re-entry (64 us) `sine` follows `dac` down to about 0.84 V and returns to 0.9 V over about 6 us (the step of section 64, not repaired); the logic rail falls to about 0.34 V by 76 us; the supply spikes to about 490 uA at release, runs at 30 to 50 uA while the filter is held and 80 to 120 uA with clock ripple in operation. `token_errors` read 0 of 277 clocks at tt, slow and fast.
+
+## 81. pd while vdd rises
+
+The setting latches of `riesine_setting` are transparent only while `pd` is high, and the three release flip-flops are set only by `pd`, so a supply that rises with `pd` low leaves the cutoff setting and the logic's reset at whatever state the latches and flip-flops power up in. No bench of the project ramps vdd; each starts with vdd up and `pd` high, or holds no setting. The fix is a condition of use rather than a change to the circuit: both pin tables and datasheet section 4 require `pd` high while vdd rises and until vdd is within its range (review table R28). A power-on reset on the always-on rail would remove the condition and is not built.
+
+## 82. Clean-clone CI run of commit d0bc557
+
+Commit d0bc557 changed documents only. `.ci/run` on a clean clone of it (empty HOME, CI=true, `shared/` copied read-only beside it, 8 cores, -j 5 from 23601 MiB available, nothing else of the project's running) ended SIGNOFF PASS on `signoff/riesine.toml` (26 of 26 rows, 3 of 3 faults caught) and on `signoff/riesine_array.toml`, in 103 minutes 33 seconds of wall time and 393 CPU-minutes of user time (4.8 of system). The specification rows took 5343 s and the faults 661 s (4366 s and 658 s in the b01627c run of section 79). Its `spec/values.csv` gives every figure of the README's table to the last printed digit, and the faults were caught with the same figures (24.3 to 26.4 degrees, 59 failures, 34.1 to 34.4 dB). The top runs took 4732, 5301 and 4891 s of analysis at tt, slow and fast, about a quarter more than the 3809, 4342 and 4071 s of the b01627c run on the same netlists; the cause was not traced. At this speed the run leaves about 16 minutes to the platform's 120-minute limit.
+
+The top runs of this run were plotted with `riesine_tools.plot_top` at fast, the corner closest to failing for lag (25.9 deg) and wake-up (40.77 us), and at slow. At fast they show what section 80 describes. At slow, `pd` falls at 2 us and `sine` dips about 20 mV and is back at 0.9 V by about 8 us. Then comes a small step when the buffer output opens at about 16.5 us of bench time, and a 0.80 to 1.00 V swing. The supply current swings about +-25 uA on the clock edges in the first 2 us of power-down, while the logic rail is dead. `token_errors` read 0 of 277 clocks at tt, slow and fast.
